@@ -1,0 +1,47 @@
+SIGNOFF ?= signoff
+CONFIG ?= signoff/madix.toml
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+
+.PHONY: gain test signoff check pending corners split crossings clean
+
+# main job: channel-2 conversion gain at the typical corner
+gain:
+	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER) -j 1 --out build/sim/gain
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the open items are printed whatever the verdict
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
+
+check: test signoff
+
+# one bench at every locked corner, each in its own run folder
+corners:
+	@test -n "$(BENCH)" || { echo "usage: make corners BENCH=name"; exit 2; }
+	@set -e; for corner in tt ss_cold ss_hot ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $$corner -j 1 --out build/sim/$(BENCH)_$$corner & \
+	done; wait
+
+# start-up split against one run at the 5 ps step throughout, at tt
+split:
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt -j 1 --out build/sim/startup_split
+	$(SIGNOFF) sim $(CONFIG) startup_fine --corner tt -j 1 --out build/sim/startup_fine
+
+# shortest benches at the crossings that the locked corners leave out
+crossings:
+	$(PYTHON) -m madix.crossings
+
+clean:
+	rm -rf build

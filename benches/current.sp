@@ -1,0 +1,19 @@
+madix supply current in normal operation
+.include ../cells/madix.spice
+.include common/pins.spice
+
+vdd vdd 0 {vdd}
+.include common/tones.spice
+
+.param flo=3.96e9 alo=0.447 arf=4m tdlo=0 tdrf=0
+.param testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
+
+.control
+save i(vdd)
+tran 5p 100n 0 5p
+meas tran idd avg i(vdd) from=50n to=100n
+let idd_ma = -1e3*idd
+print idd_ma
+rusage time
+.endc
+.end

@@ -1,0 +1,32 @@
+.subckt madix RF_P RF_N LO_P LO_N IF_P IF_N TEST TSEL TPAD VDD VSS
+
+* ngspice folds case, so the lo buffer outputs are cml_p and cml_n to keep them apart from LO_P and LO_N
+xcore RF_P RF_N cml_p cml_n gate_p gate_n vgb vgb_n sa sb ifc_p ifc_n VDD VSS mixer_core
+xlo LO_P LO_N cml_p cml_n nbias hold hold_b VDD VSS lo_buffer
+xif ifc_p ifc_n IF_P IF_N nbias VDD VSS if_buffer
+xbias vgb nbias VDD VSS bias
+xmux vgb vgb_n gate_n ifc_p ifc_n TPAD TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_mux
+xctrl TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_ctrl
+
+* estimated wire loads
+* rf pins: met3 bottom plates of the coupling capacitors over field (12.4 aF/um2 on 4,200 um2 and the fringe) and the route
+cwrfp RF_P VSS 80f
+cwrfn RF_N VSS 80f
+* source nodes: quad, tails and coupling top plates in one place
+cwsa sa VSS 20f
+cwsb sb VSS 20f
+* lo route from the buffer pair to the coupling capacitors
+cwlop cml_p VSS 30f
+cwlon cml_n VSS 30f
+* gate route to two switches each
+cwgp gate_p VSS 30f
+cwgn gate_n VSS 30f
+* core drains to the followers and the sense resistors
+cwifcp ifc_p VSS 20f
+cwifcn ifc_n VSS 20f
+* follower outputs to the pins
+cwifp IF_P VSS 20f
+cwifn IF_N VSS 20f
+cwvgb vgb VSS 20f
+
+.ends madix

@@ -1,0 +1,28 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and its fix.
+
+Net names that differ only in case
+----------------------------------
+The first top level named the lo buffer outputs ``lo_p`` and ``lo_n`` beside the pins ``LO_P`` and ``LO_N``. ngspice folds case, so the pins were shorted to the buffer outputs. The 50 ohm lo sources then loaded the CML loads and drew 15 mA, and the supply current read 26.5 mA. The buffer outputs are now ``cml_p`` and ``cml_n`` in ``cells/madix.spice``.
+
+Source-node capacitance and return loss
+---------------------------------------
+With 60 um switches, 300 ohm tails and 150 fF estimated on each rf pin, the match bench read 10.3 dB at ss_hot. The input was 52 ohm in parallel with about 400 fF a side. The switches now have 48 um with their drains on the outer strips, the tails have twelve 3 kohm units (250 ohm, so the replica ratio is 12), and the pin estimate is taken from the kit's own met3 area capacitance (12.4 aF/um2 over the 4,200 um2 of bottom plate, plus fringe and route, 80 fF). The match bench then read 12.5 dB at ss_hot.
+
+Noise estimate at the if frequency
+----------------------------------
+The first noise bench ran ``.noise`` from 20 to 264 MHz with the switches frozen. At those frequencies the 8 pF coupling capacitors block the source, so the frozen gain was 14 dB low at 20 MHz and the estimate read 28 dB. The bench now takes ``.noise`` at the rf frequencies of the band, where the coupling capacitors pass the signal as they do in the running mixer. ngspice's ``meas`` does not accept a noise analysis, so the maximum is taken with ``vecmax``.
+
+Control-language details in the benches
+---------------------------------------
+``channels_ch$ch.raw`` is read by ngspice as the variable ``ch.raw``, so the file name is written ``channels_ch{$ch}.raw``. Vectors made with ``let`` after an ``op`` are gone once a transient makes a new plot, so the held tail current is carried into the running ratio in a control variable.
+
+Bias block
+----------
+A plain pfet_01v8 mirror needed 1.24 V source to gate at 40 uA (1.34 V at ss_cold), which left no headroom at 1.62 V, so the mirror is pfet_01v8_lvt at low current density. At l=0.15 drain-induced barrier lowering unbalanced the beta multiplier when only one core device had a cascode, so both core nfets sit under lvt cascodes at the same low drain voltage. With a 4:1 ratio the voltage across R_B was 46 mV, which device offsets would upset, so the ratio is 14:1 with R_B as two units in parallel (119 mV). l=1 pfets gave a supply dependence of ±4.3 %, and l=2 brings it to ±2 %. The first start-up pull-up drew up to 2.1 uA for good, and it is now a regular pfet whose gate is on nbias (0.03 to 0.13 uA). An ``op`` finds the running point even without a start-up circuit, so only a ramped transient shows whether the block starts.
+
+LO buffer
+---------
+The hold switch was first written with its gate and source pins exchanged, which held the tail gate at 0 V in normal mode. pfet_01v8 has a threshold near 0.98 V at tt and 1.10 V at ss_cold, so the amplifier that sets the tail current uses pfet_01v8_lvt. The tail ran at 0.3 V drain voltage against 0.86 V on its diode, which left it 8 % low with a 42:1 ratio, so it has 46 units.

@@ -1,0 +1,3 @@
+from madix.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

@@ -1,0 +1,62 @@
+import math
+import re
+from pathlib import Path
+
+import numpy
+
+from madix.errors import MeasurementError
+from madix.figures import db20, worst
+from madix.spectrum import phasors
+
+
+def conversion_gains(time, rf, intermediate, lo_hz, if_tones_hz, start, stop):
+    """{if tone: gain in dB} from the differential rf pin voltage to the differential if voltage."""
+    at_rf = phasors(time, rf, [lo_hz + tone for tone in if_tones_hz], start, stop)
+    at_if = phasors(time, intermediate, if_tones_hz, start, stop)
+    gains = {}
+    for tone, incoming, outgoing in zip(if_tones_hz, at_rf, at_if):
+        if abs(incoming) == 0:
+            raise MeasurementError(f"no rf tone at {lo_hz + tone:g} Hz")
+        gains[tone] = db20(abs(outgoing) / abs(incoming))
+    return gains
+
+
+def lowest_gain(gains):
+    tone, gain = worst({f"{tone:g}": gain for tone, gain in gains.items()})
+    return float(tone), gain
+
+
+def return_losses(time, source_p, pin_p, source_n, pin_n, tones_hz, start, stop, reference=100.0):
+    """{tone: differential return loss in dB}, from the two 50 ohm source voltages and the pin voltages."""
+    half = reference / 2
+    sp, vp, sn, vn = (phasors(time, wave, tones_hz, start, stop) for wave in (source_p, pin_p, source_n, pin_n))
+    losses = {}
+    for index, tone in enumerate(tones_hz):
+        voltage = vp[index] - vn[index]
+        current = ((sp[index] - vp[index]) - (sn[index] - vn[index])) / (2 * half)
+        incident = voltage + reference * current
+        if abs(incident) == 0:
+            raise MeasurementError(f"no incident wave at {tone:g} Hz")
+        reflection = abs((voltage - reference * current) / incident)
+        if reflection == 0:
+            raise MeasurementError(f"no reflection at all at {tone:g} Hz, which no circuit gives")
+        losses[tone] = -db20(reflection)
+    return losses
+
+
+def cpu_seconds(log):
+    """The analysis time that ngspice reports with 'rusage time', the last one in the log."""
+    path = Path(log)
+    if not path.is_file():
+        raise MeasurementError(f"no simulator log {path}")
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", path.read_text(errors="replace"))
+    if not found:
+        raise MeasurementError(f"{path} holds no analysis time")
+    value = float(found[-1])
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{path}: analysis time {found[-1]} is not a positive number")
+    return value
+
+
+def differential(waves, positive, negative):
+    return numpy.asarray(waves[positive]) - numpy.asarray(waves[negative])

@@ -1,0 +1,24 @@
+LO_HZ = {1: 3.432e9, 2: 3.96e9, 3: 4.488e9}
+IF_TONES_HZ = (20e6, 64e6, 136e6, 212e6, 264e6)
+
+SETTLE_S = 100e-9
+WINDOW_S = 250e-9
+
+# return-loss tones 60 MHz apart, so that neither the lo nor the image of a tone about it falls on a tone
+MATCH_TONES_HZ = tuple(3.1e9 + 60e6 * k for k in range(31))
+MATCH_SETTLE_S = 30e-9
+MATCH_WINDOW_S = 50e-9
+
+# lo and rf start this long after the supply ramp ends
+STARTUP_QUIET_S = 50e-9
+
+ISOLATION_SETTLE_S = 30e-9
+ISOLATION_WINDOW_S = 50e-9
+
+RIPPLE_HZ = 1e6
+RIPPLE_V = 0.01
+RIPPLE_IF_HZ = 100e6
+RIPPLE_SETTLE_S = 300e-9
+RIPPLE_WINDOW_S = 1e-6
+
+REFERENCE_OHM = 100.0

@@ -1,0 +1,149 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from madix import plan
+from madix.errors import MeasurementError
+from madix.figures import db20, emit, worst
+from madix.measure import conversion_gains, cpu_seconds, differential, lowest_gain, return_losses
+from madix.rawfile import read
+from madix.spectrum import phasor
+from madix.testmode import predict_gain_db
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise MeasurementError("SIGNOFF_DIR does not name the run folder")
+    return Path(folder)
+
+
+def gain_window(path, lo_hz, start=plan.SETTLE_S):
+    waves = read(path, ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
+    gains = conversion_gains(waves["time"], differential(waves, "v(rfp)", "v(rfn)"), differential(waves, "v(ifp)", "v(ifn)"),
+                             lo_hz, plan.IF_TONES_HZ, start, start + plan.WINDOW_S)
+    return lowest_gain(gains)[1]
+
+
+def gate_swing(path, lo_hz, start=plan.SETTLE_S):
+    waves = read(path, ["time", "v(xdut.gate_p)", "v(xdut.gate_n)"])
+    swing = phasor(waves["time"], differential(waves, "v(xdut.gate_p)", "v(xdut.gate_n)"), lo_hz, start, start + plan.WINDOW_S)
+    return abs(swing) / 2
+
+
+def channels(folder):
+    gains = {}
+    for channel, lo_hz in plan.LO_HZ.items():
+        path = folder / f"channels_ch{channel}.raw"
+        gains[channel] = gain_window(path, lo_hz)
+        emit(f"cg_ch{channel}_db", gains[channel])
+        emit(f"gate_amp_ch{channel}_v", gate_swing(path, lo_hz))
+    emit("cg_min_db", worst({f"ch{channel}": gain for channel, gain in gains.items()})[1])
+
+
+def gain(folder):
+    emit("cg_min_db", gain_window(folder / "gain.raw", plan.LO_HZ[2]))
+
+
+def match(folder):
+    waves = read(folder / "match.raw", ["time", "v(srfp)", "v(rfp)", "v(srfn)", "v(rfn)"])
+    start = plan.MATCH_SETTLE_S
+    losses = return_losses(waves["time"], waves["v(srfp)"], waves["v(rfp)"], waves["v(srfn)"], waves["v(rfn)"],
+                           plan.MATCH_TONES_HZ, start, start + plan.MATCH_WINDOW_S, plan.REFERENCE_OHM)
+    tone, loss = worst({f"{tone:g}": value for tone, value in losses.items()})
+    emit("rl_min_db", loss)
+    emit("rl_worst_mhz", float(tone) / 1e6)
+    emit("rl_3100_db", losses[plan.MATCH_TONES_HZ[0]])
+    emit("rl_4900_db", losses[plan.MATCH_TONES_HZ[-1]])
+
+
+def isolation(folder):
+    waves = read(folder / "isolation.raw", ["time", "v(lop)", "v(lon)", "v(ifp)", "v(ifn)", "v(xdut.gate_p)", "v(xdut.gate_n)"])
+    lo_hz, start = plan.LO_HZ[2], plan.ISOLATION_SETTLE_S
+    stop = start + plan.ISOLATION_WINDOW_S
+    pins = abs(phasor(waves["time"], differential(waves, "v(lop)", "v(lon)"), lo_hz, start, stop))
+    leak = abs(phasor(waves["time"], differential(waves, "v(ifp)", "v(ifn)"), lo_hz, start, stop))
+    gates = abs(phasor(waves["time"], differential(waves, "v(xdut.gate_p)", "v(xdut.gate_n)"), lo_hz, start, stop))
+    if leak == 0:
+        raise MeasurementError("no lo at the if output at all, which no circuit gives")
+    emit("lo_pin_v", pins)
+    emit("gate_amp_v", gates / 2)
+    emit("lo_if_db", db20(pins / leak))
+
+
+def ripple(folder):
+    waves = read(folder / "ripple.raw", ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
+    start = plan.RIPPLE_SETTLE_S
+    stop = start + plan.RIPPLE_WINDOW_S
+    output = differential(waves, "v(ifp)", "v(ifn)")
+    incoming = abs(phasor(waves["time"], differential(waves, "v(rfp)", "v(rfn)"), plan.LO_HZ[2] + plan.RIPPLE_IF_HZ, start, stop))
+    converted = abs(phasor(waves["time"], output, plan.RIPPLE_IF_HZ, start, stop))
+    leaked = abs(phasor(waves["time"], output, plan.RIPPLE_HZ, start, stop))
+    if incoming == 0 or leaked == 0:
+        raise MeasurementError("the rf tone or the ripple is missing from the run")
+    conversion = db20(converted / incoming)
+    supply = db20(leaked / plan.RIPPLE_V)
+    emit("cg_db", conversion)
+    emit("ripple_gain_db", supply)
+    emit("psrr_db", conversion - supply)
+
+
+def logged(folder, name):
+    """The one value that the deck printed as 'name = number' in its log."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasurementError(f"no simulator log {path}")
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise MeasurementError(f"{path} prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{path}: {name} is not finite")
+    return value
+
+
+def conditions():
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must give the supply and the temperature") from None
+
+
+def testmode(folder):
+    vdd, temperature = conditions()
+    replica = logged(folder, "i_rep_ua") * 1e-6
+    common_mode = logged(folder, "v_cm_v")
+    measured = gain_window(folder / "testmode.raw", plan.LO_HZ[2])
+    predicted = predict_gain_db(replica, common_mode, vdd, temperature)
+    emit("cg_db", measured)
+    emit("predicted_db", predicted)
+    emit("cg_error_db", abs(predicted - measured))
+
+
+def startup_fine(folder):
+    emit("cg_1us_db", gain_window(folder / "startup_1us.raw", plan.LO_HZ[2], 1e-6 + plan.STARTUP_QUIET_S + plan.SETTLE_S))
+
+
+BENCHES = {"channels": channels, "gain": gain, "match": match, "isolation": isolation, "ripple": ripple,
+           "testmode": testmode, "startup_fine": startup_fine}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        raise MeasurementError(f"usage: python3 -m madix.post {{{'|'.join(BENCHES)}}}")
+    folder = run_folder()
+    BENCHES[arguments[0]](folder)
+    emit("cpu_s", cpu_seconds(folder / "run.log"))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+"""Start-up bench: the supply ramps with lo and rf off at a 1 ns step, and the channel-2 gain window then runs
+at 5 ps from the state that the ramp left, taken over as an initial condition on every node."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from madix import plan
+from madix.errors import MeasurementError
+from madix.figures import emit, worst
+from madix.measure import cpu_seconds
+from madix.post import gain_window
+from madix.rawfile import read
+
+ROOT = Path(__file__).resolve().parent.parent
+RAMPS_S = {"1us": 1e-6, "100us": 100e-6}
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|no convergence")
+
+COMMON = """.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/madix.spice"
+.include "{root}/benches/common/pins.spice"
+.include "{root}/benches/common/tones.spice"
+.param flo={flo} tdlo=0 tdrf=0 testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
+"""
+
+
+def simulate(folder, name, text):
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
+        raise MeasurementError(f"ngspice failed on {deck}; see {log}")
+    return log
+
+
+def ramp(folder, common, label, seconds):
+    """Ramp with lo and rf off, keeping only its last nanosecond."""
+    end = seconds + plan.STARTUP_QUIET_S
+    text = (f"* supply ramp of {label}\n{common}.param alo=0 arf=0\n"
+            f"vdd vdd 0 pwl(0 0 {seconds:g} {{vdd}})\n"
+            f".control\nset filetype=binary\ntran 1n {end:g} {end - 1e-9:g} 1n\nwrite ramp_{label}.raw all\nrusage time\n.endc\n.end\n")
+    log = simulate(folder, f"ramp_{label}", text)
+    waves = read(folder / f"ramp_{label}.raw")
+    state = {}
+    for name, values in waves.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node == "time" or "#" in node or name.startswith("i(") or node.endswith("#branch"):
+            continue
+        state[node] = float(values[-1])
+    if not state:
+        raise MeasurementError(f"the ramp of {label} left no node voltages")
+    return state, log
+
+
+def window(folder, common, label, state):
+    """The gain window at 5 ps, started from the ramp's final state with the supply held at its end value."""
+    conditions = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
+    stop = plan.SETTLE_S + plan.WINDOW_S
+    text = (f"* gain window after the ramp of {label}\n{common}.param alo=0.447 arf=4m\nvdd vdd 0 {{vdd}}\n{conditions}\n"
+            f".control\nset filetype=binary\nsave v(ifp) v(ifn) v(rfp) v(rfn)\ntran 5p {stop:g} 0 5p uic\n"
+            f"write window_{label}.raw v(ifp) v(ifn) v(rfp) v(rfn)\nrusage time\n.endc\n.end\n")
+    log = simulate(folder, f"window_{label}", text)
+    return gain_window(folder / f"window_{label}.raw", plan.LO_HZ[2]), log
+
+
+def main():
+    try:
+        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise MeasurementError(f"{missing} is not set; the bench runs under signoff") from None
+    common = COMMON.format(header=header, netlist=netlist, root=ROOT, flo=plan.LO_HZ[2])
+    gains, seconds = {}, 0.0
+    for label, ramp_s in RAMPS_S.items():
+        state, log = ramp(folder, common, label, ramp_s)
+        seconds += cpu_seconds(log)
+        gains[label], log = window(folder, common, label, state)
+        seconds += cpu_seconds(log)
+        emit(f"cg_{label}_db", gains[label])
+    emit("cg_db", worst(gains)[1])
+    emit("cpu_s", seconds)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
