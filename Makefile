@@ -39,9 +39,15 @@ split:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt -j 1 --out build/sim/startup_split
 	$(SIGNOFF) sim $(CONFIG) startup_fine --corner tt -j 1 --out build/sim/startup_fine
 
-# shortest benches at the crossings that the locked corners leave out
+# shortest benches at the crossings that the locked corners leave out; results in build/crossings/summary.txt
+CROSSINGS = ss_low_passives_hot ss_low_passives_cold ff_high_passives_cold ff_high_passives_hot
 crossings:
-	$(PYTHON) -m madix.crossings
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in gain match testmode; do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$${bench}_$$corner \
+	    > build/crossings/$${bench}_$$corner.txt 2>&1 & \
+	done; done; wait
+	@cat build/crossings/*.txt | grep -E "^row " | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

@@ -16,7 +16,10 @@ xrl_n vdd lo_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xmt tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=368 l=0.5 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26
 
 * hold
+* a transmission gate, because an nfet alone has only 0.74 V of gate drive at 1.62 V and -40 C and
+* then took microseconds to charge the tail gate after the supply came up
 xmsw diode hold_b tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmswp diode hold tail_gate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmoff tail_gate hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xctail tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

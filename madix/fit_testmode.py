@@ -1,4 +1,4 @@
-"""Fits the test-mode formula's constants over the four sign-off corners at both supply ends and writes madix/testmode_constants.py.
+"""Fits the test-mode formula's constants over the sign-off corners and two passive crossings and writes madix/testmode_constants.py.
 
 Run from the project's root: python3 -m madix.fit_testmode [--check CORNER@temp=T,vdd=V ...]
 """
@@ -17,15 +17,18 @@ import numpy
 from madix.errors import MeasurementError
 from madix.testmode import features
 
-CONFIG = "signoff/madix.toml"
-LIMITS = Path("signoff/madix.limits.toml")
-# the four sign-off corners, each also at the other end of the supply range
-FIT_POINTS = ("tt", "ss_cold", "ss_hot", "ff_cold", "tt@vdd=1.62", "ss_cold@vdd=1.98", "ss_hot@vdd=1.98", "ff_cold@vdd=1.62")
+# the crossings configuration holds the sign-off corners and the passive corners against the transistor corners
+CONFIG = "crossings/crossings.toml"
+CONFIGS = (Path("signoff/madix.limits.toml"), Path("crossings/crossings.toml"))
+# the four sign-off corners, each also at the other end of the supply range, and one slow and one fast corner
+# with the passives at the other extreme, so that the fit can tell resistors from transistors
+FIT_POINTS = ("tt", "ss_cold", "ss_hot", "ff_cold", "tt@vdd=1.62", "ss_cold@vdd=1.98", "ss_hot@vdd=1.98", "ff_cold@vdd=1.62",
+              "ss_low_passives_hot", "ff_high_passives_cold")
 OUTPUT = Path("madix/testmode_constants.py")
 
 
 def corners():
-    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    return {entry["name"]: entry for path in CONFIGS for entry in tomllib.loads(path.read_text()).get("corner", [])}
 
 
 def simulate(point):

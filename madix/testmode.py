@@ -6,6 +6,7 @@ from madix.testmode_constants import CONSTANTS
 REFERENCE_A = 120e-6
 ROOM_K = 300.15
 NOMINAL_V = 1.8
+REFERENCE_OHM = 3000.0
 
 
 def features(replica_a, common_mode_v, vdd_v, temperature_c):
@@ -13,7 +14,9 @@ def features(replica_a, common_mode_v, vdd_v, temperature_c):
 
     Each load carries one held tail current, so vdd - v_cm is I R_L, and the gain goes as gm R_L.
     gm/I of the conducting switch falls as the die warms and as the replica current density rises,
-    and a higher supply leaves the switches and the followers further from triode.
+    and a higher supply leaves the switches and the followers further from triode. The ratio of the two readings
+    gives the resistor corner apart from the transistor corner, because a low tail resistor takes a larger share
+    of the rf current from the switches.
     """
     headroom = vdd_v - common_mode_v
     if not (math.isfinite(replica_a) and replica_a > 0):
@@ -23,7 +26,8 @@ def features(replica_a, common_mode_v, vdd_v, temperature_c):
     if not (math.isfinite(temperature_c) and temperature_c > -273.15):
         raise MeasurementError(f"test temperature {temperature_c!r} C is not a temperature")
     known = 20 * math.log10(headroom)
-    terms = [1.0, 20 * math.log10((temperature_c + 273.15) / ROOM_K), math.log10(replica_a / REFERENCE_A), vdd_v - NOMINAL_V]
+    terms = [1.0, 20 * math.log10((temperature_c + 273.15) / ROOM_K), math.log10(replica_a / REFERENCE_A), vdd_v - NOMINAL_V,
+             20 * math.log10(headroom / replica_a / REFERENCE_OHM)]
     return known, terms
 
 

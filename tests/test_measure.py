@@ -118,10 +118,19 @@ def test_logged_value_garbled_fails(tmp_path, text):
 
 
 def test_prediction_follows_headroom():
-    # each load carries one held tail current, so doubling vdd - v_cm adds 6 dB
-    low = predict_gain_db(120e-6, 1.5, 1.8, 27)
-    high = predict_gain_db(120e-6, 1.2, 1.8, 27)
+    # each load carries one held tail current, so with no fitted terms doubling vdd - v_cm adds 6 dB
+    plain = (0.0, 0.0, 0.0, 0.0, 0.0)
+    low = predict_gain_db(120e-6, 1.5, 1.8, 27, plain)
+    high = predict_gain_db(120e-6, 1.2, 1.8, 27, plain)
     assert high - low == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_prediction_uses_each_constant():
+    # the reference point of every term: room temperature, 120 uA, 1.8 V and 3 kohm of headroom over replica current
+    base = predict_gain_db(120e-6, 1.8 - 0.36, 1.8, 27.0, (0.0, 0.0, 0.0, 0.0, 0.0))
+    assert predict_gain_db(120e-6, 1.8 - 0.36, 1.8, 27.0, (3.0, 1.0, 1.0, 1.0, 1.0)) - base == pytest.approx(3.0, abs=1e-9)
+    hot = predict_gain_db(120e-6, 1.8 - 0.36, 1.8, 85.0, (0.0, -1.0, 0.0, 0.0, 0.0)) - base
+    assert hot == pytest.approx(-20 * math.log10(358.15 / 300.15), abs=1e-9)
 
 
 @pytest.mark.parametrize("reading", [(0.0, 1.4), (-1e-6, 1.4), (120e-6, 1.8), (120e-6, 1.9), (float("nan"), 1.4)])

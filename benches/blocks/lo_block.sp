@@ -33,10 +33,10 @@ cgw_p gp 0 30f
 cgw_n gn 0 30f
 xrb_p gp gate_bias 0 sky130_fd_pr__res_high_po w=0.35 l=14.1
 xrb_n gn gate_bias 0 sky130_fd_pr__res_high_po w=0.35 l=14.1
-xsw1 drain gp source 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xsw2 drain gp source 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xsw3 drain gn source 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xsw4 drain gn source 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xsw1 drain gp source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=8.12 as=6.96 pd=60.06 ps=51.48
+xsw2 drain gp source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=8.12 as=6.96 pd=60.06 ps=51.48
+xsw3 drain gn source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=8.12 as=6.96 pd=60.06 ps=51.48
+xsw4 drain gn source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=8.12 as=6.96 pd=60.06 ps=51.48
 
 .control
 save v(gp) v(lo_p) v(lo_n) i(vdd)
