@@ -26,3 +26,15 @@ A plain pfet_01v8 mirror needed 1.24 V source to gate at 40 uA (1.34 V at ss_col
 LO buffer
 ---------
 The hold switch was first written with its gate and source pins exchanged, which held the tail gate at 0 V in normal mode. pfet_01v8 has a threshold near 0.98 V at tt and 1.10 V at ss_cold, so the amplifier that sets the tail current uses pfet_01v8_lvt. The tail ran at 0.3 V drain voltage against 0.86 V on its diode, which left it 8 % low with a 42:1 ratio, so it has 46 units.
+
+LO buffer hold switch at 1.62 V and -40 C
+-----------------------------------------
+The tail gate of the CML pair was fed from its diode through a single nfet with its gate on hold_b. At ss_cold that nfet has only 0.74 V of gate drive, so after a 1 us supply ramp the tail gate was still 0.13 V low and the gain 0.6 dB below the gain bench. The switch is now a transmission gate with a pfet_01v8_lvt beside the nfet, and the start-up figure at ss_cold agrees with the gain bench.
+
+Start-up gain window at a coarse step
+-------------------------------------
+The first start-up bench ran one transient with a 1 ns maximum step, so the gain window after the ramp was left to the truncation-error control. At tt it read 6.73 dB against 6.24 dB from a run at 5 ps throughout. Breakpoints every 5 ps in the window made ngspice shrink its step after each one and ran slower than the fine run. The bench is now a command bench that ramps at 1 ns, hands every node voltage to a second transient as an initial condition, and runs the window at 5 ps. It agrees with the fine run to better than 0.001 dB.
+
+Test-mode formula at passive crossings
+--------------------------------------
+The first formula had four constants fitted over the four corners at both supply ends. Those corners always pair slow transistors with high resistors and fast with low, so the fit could not tell the two apart, and slow transistors with low resistors at 85 C and 1.62 V were predicted 1.69 dB high. The formula now takes the resistor corner from the ratio of its two readings, and the fit includes one slow corner with low passives and one fast corner with high passives.

@@ -24,19 +24,19 @@ Every figure below comes from one whole `signoff run signoff/madix.toml` on the 
 | row | limit | figure | where | bench |
 |---|---|---|---|---|
 | function_tt (channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 6.21 dB | tt | channels |
-| function | at least 0 dB | 4.95 dB | ss_hot | channels |
-| gain (channel 2) | at least 0 dB | 5.11 dB | ss_hot | gain |
-| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 12.46 dB | ss_hot | match |
-| lo_if_isolation | at least 40 dB | 65.1 dB | tt, 16 samples | isolation |
+| function | at least 0 dB | 4.96 dB | ss_hot | channels |
+| gain (channel 2) | at least 0 dB | 5.13 dB | ss_hot | gain |
+| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 12.48 dB | ss_hot | match |
+| lo_if_isolation | at least 40 dB | 65.4 dB | tt, 16 samples | isolation |
 | supply_current | at most 20 mA | 13.53 mA | tt | current |
-| supply_rejection | at least 30 dB | 60.2 dB | tt, 16 samples | ripple |
-| test_prediction | at most 1.5 dB | 0.29 dB | ss_hot | testmode |
-| startup (1 us and 100 us ramps) | at least 0 dB | 5.10 dB | ss_hot | startup |
+| supply_rejection | at least 30 dB | 59.7 dB | tt, 16 samples | ripple |
+| test_prediction | at most 1.5 dB | 0.42 dB | tt | testmode |
+| startup (1 us and 100 us ramps) | at least 0 dB | 5.12 dB | ss_hot | startup |
 | noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 9.87 dB | ss_hot | noise |
-| gain_fast_hot_low (ff, low R, 85 C, 1.62 V) | at least 0 dB | 3.86 dB | ff_cold at 85 C, 1.62 V | gain |
+| gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 3.86 dB | ff_cold at 85 C, 1.62 V | gain |
 | return_loss_fast_hot_low | at least 10 dB | 13.13 dB | ff_cold at 85 C, 1.62 V | match |
-| test_prediction_held_out | at most 1.5 dB | 1.01 dB | ff_cold at 85 C, 1.62 V | testmode |
-| test_prediction_typical_temperatures | at most 1.5 dB | 0.13 dB | tt at -40 C | testmode |
+| test_prediction_held_out | at most 1.5 dB | 0.55 dB | ff_cold at 85 C, 1.62 V | testmode |
+| test_prediction_typical_temperatures | at most 1.5 dB | 0.33 dB | tt at 85 C | testmode |
 | iip3, iip2 (stretch), model_agreement | | not built | | model |
 | logic rows | | not built | | logic_tb, logic_flow |
 
@@ -55,6 +55,6 @@ Two commands do everything on a fresh machine, from the project's root:
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice 45 and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While the model, the logic and the drawn core are missing, the verdict is SIGNOFF FAIL, because the rows that wait for them have no bench yet.
+The project needs the sign-off command `signoff`, ngspice 45 and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While the model, the logic and the drawn core are missing, the verdict is SIGNOFF OPEN, because the rows that wait for them stand in `signoff/pending`. Such a run is not signed off.
 
-A whole `signoff run signoff/madix.toml -j 8` took 811 s (13.5 minutes) on this machine's 8 cores, with the planted fault included. The benches print their own CPU time as `cpu_s`.
+A whole `signoff run signoff/madix.toml -j 8` took 990 s (16.5 minutes) on this machine's 8 cores, with the planted fault included. The benches print their own CPU time as `cpu_s`.
