@@ -8,7 +8,7 @@ _IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def db20(ratio):
-    ratio = _finite(ratio, "ratio")
+    ratio = finite(ratio, "ratio")
     if ratio <= 0:
         raise MeasurementError(f"ratio {ratio:g} has no decibel value")
     return 20.0 * math.log10(ratio)
@@ -20,7 +20,7 @@ def emit(name, value, out=None):
         out = sys.stdout
     if not isinstance(name, str) or not _IDENTIFIER.fullmatch(name):
         raise MeasurementError(f"figure name {name!r} is not a plain identifier")
-    value = _finite(value, name)
+    value = finite(value, name)
     print(f"{name} = {value:.6g}", file=out)
 
 
@@ -34,12 +34,12 @@ def worst(named_values, lowest=True):
             name, value = pair
         except (TypeError, ValueError):
             raise MeasurementError(f"{pair!r} is not a (name, value) pair") from None
-        checked.append((name, _finite(value, name)))
+        checked.append((name, finite(value, name)))
     pick = min if lowest else max
     return pick(checked, key=lambda pair: pair[1])
 
 
-def _finite(value, what):
+def finite(value, what):
     if isinstance(value, bool):
         raise MeasurementError(f"{what}: {value!r} is not a number")
     try:

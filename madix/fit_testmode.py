@@ -5,7 +5,6 @@ Run from the project's root: python3 -m madix.fit_testmode [--check CORNER@temp=
 
 import argparse
 import concurrent.futures
-import math
 import re
 import subprocess
 import sys

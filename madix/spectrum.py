@@ -3,6 +3,7 @@ import math
 import numpy
 
 from madix.errors import MeasurementError
+from madix.figures import finite
 
 _MIN_POINTS_PER_PERIOD = 16
 _PERIOD_TOLERANCE = 1e-6
@@ -17,8 +18,8 @@ def phasors(time, values, frequencies, start, stop, points=None):
     frequencies = [_positive(frequency, "frequency") for frequency in frequencies]
     if not frequencies:
         raise MeasurementError("no frequency asked for")
-    start = _number(start, "window start")
-    stop = _number(stop, "window stop")
+    start = finite(start, "window start")
+    stop = finite(stop, "window stop")
     if not start < stop:
         raise MeasurementError(f"bad window [{start:g}, {stop:g})")
     span = stop - start
@@ -80,18 +81,8 @@ def _waveform(time, values):
     return time, values
 
 
-def _number(number, what):
-    try:
-        number = float(number)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{what} {number!r} is not a number") from None
-    if not math.isfinite(number):
-        raise MeasurementError(f"{what} {number:g} is not finite")
-    return number
-
-
 def _positive(number, what):
-    number = _number(number, what)
+    number = finite(number, what)
     if number <= 0:
         raise MeasurementError(f"{what} {number:g} must be positive")
     return number
