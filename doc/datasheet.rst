@@ -146,6 +146,8 @@ At the typical corner only:
      - 0.883
      - isolation
 
+The rows held at the typical corner alone were also run once at the other corners with ``signoff sim`` outside sign-off, two mismatch samples each where the row has samples. Supply current is 11.09 mA (ss_cold), 11.77 mA (ss_hot) and 15.47 mA (ff_cold). LO-to-IF isolation is at least 75.8, 77.4 and 69.7 dB, and supply rejection at least 69.5, 58.7 and 73.3 dB, at the same three corners.
+
 At fast transistors with low resistors, 85 C and 1.62 V, the conversion gain is 3.86 dB and the return loss 13.13 dB (rows gain_fast_hot_low and return_loss_fast_hot_low of the same run). IIP3, IIP2 and the model's agreement with the transistors wait for the Verilog-A model.
 
 .. image:: plots/conversion_gain.png
