@@ -77,7 +77,7 @@ Second review
      - serious
      - In test mode the hold switch grounded gate_n while its bias resistor still hung from vgb, which pulled vgb down and set the held tail current by R_gb and the threshold.
      - The bias resistor of gate_n goes to its own net vgb_n. test_mux passes vgb to vgb_n through a transmission gate in normal mode and grounds vgb_n in hold, so both ends of that resistor sit at VSS.
-     - gain bench: vgb is 1.1949 V in normal mode and in hold at tt, and equal to 0.1 uV at every corner.
+     - gain bench: vgb is 1.1949 V in normal mode and in hold at tt, and the two agree within 0.2 uV at every corner.
    * - C2
      - serious
      - Fast transistors, low resistors, 85 C and 1.62 V leave the quad with too little drain-source voltage, a crossing that no locked corner holds.
