@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy
 
 from madix.errors import MeasurementError
+from madix.post import logged
 from madix.testmode import features
 
 # the crossings configuration holds the sign-off corners and the passive corners against the transistor corners
@@ -46,12 +47,7 @@ def simulate(point):
     # a missed row makes signoff sim exit non-zero, so the logs decide whether the run gave its figures
     if not run.is_file() or not post.is_file():
         raise MeasurementError(f"testmode at {point} did not run: {done.stdout[-400:]} {done.stderr[-400:]}")
-    found = {}
-    for name, text in (("i_rep_ua", run.read_text()), ("v_cm_v", run.read_text()), ("cg_db", post.read_text())):
-        values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(values) != 1:
-            raise MeasurementError(f"testmode at {point} printed {name} {len(values)} times")
-        found[name] = float(values[0])
+    found = {name: logged(folder, name, log) for name, log in (("i_rep_ua", "run.log"), ("v_cm_v", "run.log"), ("cg_db", "post.log"))}
     return {"point": point, "vdd": float(conditions["vdd"]), "temp": float(conditions["temp"]), **found}
 
 

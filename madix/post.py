@@ -90,9 +90,9 @@ def ripple(folder):
     emit("psrr_db", conversion - supply)
 
 
-def logged(folder, name):
-    """The one value that the deck printed as 'name = number' in its log."""
-    path = folder / "run.log"
+def logged(folder, name, log="run.log"):
+    """The one value printed as 'name = number' in a log of the run folder."""
+    path = folder / log
     if not path.is_file():
         raise MeasurementError(f"no simulator log {path}")
     found = re.findall(rf"(?m)^{name} = (\S+)\s*$", path.read_text(errors="replace"))
