@@ -33,4 +33,7 @@ def features(replica_a, common_mode_v, vdd_v, temperature_c):
 
 def predict_gain_db(replica_a, common_mode_v, vdd_v, temperature_c, constants=CONSTANTS):
     known, terms = features(replica_a, common_mode_v, vdd_v, temperature_c)
+    # a constants file left from another form of the formula would otherwise drop terms without a word
+    if len(constants) != len(terms):
+        raise MeasurementError(f"{len(constants)} constants for a formula of {len(terms)} terms: refit with madix/fit_testmode.py")
     return known + sum(constant * term for constant, term in zip(constants, terms))

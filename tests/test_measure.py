@@ -155,3 +155,9 @@ def test_post_with_missing_raw_fails(monkeypatch, tmp_path):
 def test_post_unknown_bench_fails():
     with pytest.raises(MeasurementError):
         post.main(["nothing"])
+
+
+@pytest.mark.parametrize("constants", [(1.0, 0.0, 0.0, 0.0), (1.0, 0.0, 0.0, 0.0, 0.0, 0.0)])
+def test_prediction_with_constants_of_another_form_fails(constants):
+    with pytest.raises(MeasurementError):
+        predict_gain_db(120e-6, 1.44, 1.8, 27.0, constants)
