@@ -30,9 +30,9 @@ check: test signoff
 # one bench at every locked corner, each in its own run folder
 corners:
 	@test -n "$(BENCH)" || { echo "usage: make corners BENCH=name"; exit 2; }
-	@set -e; for corner in tt ss_cold ss_hot ff_cold; do \
-	  $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $$corner -j 1 --out build/sim/$(BENCH)_$$corner & \
-	done; wait
+	@pids=""; for corner in tt ss_cold ss_hot ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $$corner -j 1 --out build/sim/$(BENCH)_$$corner & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # start-up split against one run at the 5 ps step throughout, at tt
 split:
@@ -43,11 +43,12 @@ split:
 CROSSINGS = ss_low_passives_hot ss_low_passives_cold ff_high_passives_cold ff_high_passives_hot
 crossings:
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in gain match testmode; do \
+	@pids=""; for corner in $(CROSSINGS); do for bench in gain match testmode; do \
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$${bench}_$$corner \
-	    > build/crossings/$${bench}_$$corner.txt 2>&1 & \
-	done; done; wait
-	@cat build/crossings/*.txt | grep -E "^row " | tee build/crossings/summary.txt
+	    > build/crossings/$${bench}_$$corner.txt 2>&1 & pids="$$pids $$!"; \
+	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/crossings/*.txt | grep -E "^row " | tee build/crossings/summary.txt; \
+	[ $$status = 0 ] || echo "a crossing run missed a row or did not run; see build/crossings/*.txt"; exit $$status
 
 clean:
 	rm -rf build
