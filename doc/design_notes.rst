@@ -9,7 +9,7 @@ The first top level named the lo buffer outputs ``lo_p`` and ``lo_n`` beside the
 
 Source-node capacitance and return loss
 ---------------------------------------
-With 60 um switches, 300 ohm tails and 150 fF estimated on each rf pin, the match bench read 10.3 dB at ss_hot. The input was 52 ohm in parallel with about 400 fF a side. The switches now have 48 um with their drains on the outer strips, the tails have twelve 3 kohm units (250 ohm, so the replica ratio is 12), and the pin estimate is taken from the kit's own met3 area capacitance (12.4 aF/um2 over the 4,200 um2 of bottom plate, plus fringe and route, 80 fF). The match bench then read 12.5 dB at ss_hot.
+With 60 um switches, 300 ohm tails and 150 fF estimated on each rf pin, the match bench read 10.3 dB at ss_hot. The input was 63 ohm in parallel with about 340 fF a side. Raising the replica current to 160 uA brought the parallel resistance to 52 ohm but left ss_hot at 10.3 dB, because the capacitance, now read as about 370 fF, was what limited the match. The switches now have 48 um with their drains on the outer strips, the tails have twelve 3 kohm units (250 ohm, so the replica ratio is 12), and the pin estimate is taken from the kit's own met3 area capacitance (12.4 aF/um2 over the 4,200 um2 of bottom plate, plus fringe and route, 80 fF). The match bench then read 12.5 dB at ss_hot.
 
 Noise estimate at the if frequency
 ----------------------------------
