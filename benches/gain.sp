@@ -8,33 +8,47 @@ vdd vdd 0 {vdd}
 .param flo=3.96e9 alo=0.447 arf=4m tdlo=0 tdrf=0
 .param testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 
+* tail current of one half, read as twelve times the current of a copy of the tail unit held at v(sa)
+* by a buffer, because the extracted core has no device vectors
+esense tsense 0 xdut.sa 0 1
+vsense tsense tunit 0
+xtunit tunit 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
+
 .control
 set filetype=binary
 op
-let it_dc_ma = 1e3*(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id])
+let it_dc_ma = 12e3*i(vsense)
 let vgb_normal_v = v(xdut.vgb)
-print it_dc_ma vgb_normal_v
+let sink_vdsat_v = @m.xdut.xif.xskp.msky130_fd_pr__nfet_01v8[vdsat]
+print it_dc_ma vgb_normal_v sink_vdsat_v
+set vdsat = "$&sink_vdsat_v"
 
 alterparam testlevel=1
 reset
 op
-let it_held_ma = 1e3*(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id])
+let it_held_ma = 12e3*i(vsense)
 let vgb_held_v = v(xdut.vgb)
 print it_held_ma vgb_held_v
 set held = "$&it_held_ma"
 
 alterparam testlevel=0
 reset
-save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.sa) @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
+save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.sa) i(vsense)
 tran 5p 350n 0 5p
-let tail = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-meas tran it_run avg tail from=100n to=350n
-let it_run_ma = 1e3*it_run
+meas tran it_run avg i(vsense) from=100n to=350n
+let it_run_ma = 12e3*it_run
 let run_to_held = it_run_ma/$held
 meas tran ifc_cm_v avg v(xdut.ifc_p) from=100n to=350n
 meas tran source_v avg v(xdut.sa) from=100n to=350n
 let vds_v = ifc_cm_v - source_v
 print it_run_ma run_to_held vds_v
+
+* the sinks' sources are on vss, so their drain-source voltage is the output common mode
+let if_cm = (v(ifp) + v(ifn))/2
+meas tran if_cm_v avg if_cm from=100n to=350n
+meas tran if_low_v min v(ifp) from=100n to=350n
+let sink_margin_v = if_low_v - $vdsat
+print sink_margin_v
 write gain.raw v(ifp) v(ifn) v(rfp) v(rfn)
 rusage time
 .endc

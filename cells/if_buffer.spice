@@ -1,8 +1,8 @@
 .subckt if_buffer ifc_p ifc_n if_p if_n nbias vdd vss
 
-* followers
-xsfp vdd ifc_p if_p vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
-xsfn vdd ifc_n if_n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
+* followers, lvt and 8 uA/um so that the outputs stay above the sinks' vdsat at 1.62 V and 85 C
+xsfp vdd ifc_p if_p vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
+xsfn vdd ifc_n if_n vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
 
 * sinks, 20 units of the nbias reference for 2 mA a side
 xskp if_p nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2

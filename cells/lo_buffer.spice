@@ -1,4 +1,4 @@
-.subckt lo_buffer lo_in_p lo_in_n lo_p lo_n nbias hold hold_b vdd vss
+.subckt lo_buffer lo_in_p lo_in_n gate_p gate_n tail nbias hold hold_b vdd vss
 
 * input coupling, bottom plates on the pins
 xcin_p gate_p lo_in_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -6,13 +6,7 @@ xcin_n gate_n lo_in_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrg_p vb gate_p vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xrg_n vb gate_n vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 
-* switching pair and 150 ohm loads
-xm_p lo_n gate_p tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xm_n lo_p gate_n tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xrl_p vdd lo_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrl_n vdd lo_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-
-* tail, 46 times the diode, about 5 mA
+* tail of lo_pair, 46 times the diode, about 5 mA
 xmt tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=368 l=0.5 nf=92 ad=53.36 as=54.52 pd=394.68 ps=403.26
 
 * hold

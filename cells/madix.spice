@@ -2,7 +2,8 @@
 
 * ngspice folds case, so the lo buffer outputs are cml_p and cml_n to keep them apart from LO_P and LO_N
 xcore RF_P RF_N cml_p cml_n gate_p gate_n vgb vgb_n sa sb ifc_p ifc_n VDD VSS mixer_core
-xlo LO_P LO_N cml_p cml_n nbias hold hold_b VDD VSS lo_buffer
+xlo LO_P LO_N lo_gate_p lo_gate_n lo_tail nbias hold hold_b VDD VSS lo_buffer
+xpair lo_gate_p lo_gate_n cml_p cml_n lo_tail VDD VSS lo_pair
 xif ifc_p ifc_n IF_P IF_N nbias VDD VSS if_buffer
 xbias vgb nbias VDD VSS bias
 xmux vgb vgb_n gate_n ifc_p ifc_n TPAD TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_mux
@@ -15,6 +16,10 @@ cwrfn RF_N VSS 80f
 * source nodes: quad, tails and coupling top plates in one place
 cwsa sa VSS 20f
 cwsb sb VSS 20f
+* lo buffer input stage and tail to the drawn pair
+cwlgp lo_gate_p VSS 10f
+cwlgn lo_gate_n VSS 10f
+cwlt lo_tail VSS 15f
 * lo route from the buffer pair to the coupling capacitors
 cwlop cml_p VSS 30f
 cwlon cml_n VSS 30f

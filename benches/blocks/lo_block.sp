@@ -1,5 +1,6 @@
 lo buffer block testbench
 .include ../../cells/lo_buffer.spice
+.include ../../cells/lo_pair.spice
 .include ../../cells/bias.spice
 
 .param chan=2 flo={3432e6+(chan-1)*528e6}
@@ -19,7 +20,8 @@ vsrc_n src_n 0 sin(0 0.447 {flo} 0 0 180)
 rsrc_p src_p lo_in_p 50
 rsrc_n src_n lo_in_n 50
 
-xdut lo_in_p lo_in_n lo_p lo_n nbias hold hold_b vdd 0 lo_buffer
+xdut lo_in_p lo_in_n pair_p pair_n tail nbias hold hold_b vdd 0 lo_buffer
+xpair pair_p pair_n lo_p lo_n tail vdd 0 lo_pair
 
 * mixer_core gate load
 vgate gate_bias 0 1.25
