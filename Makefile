@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: gain test signoff check pending corners split crossings clean
+.PHONY: gain test signoff check pending corners split crossings clean layout
 
 # main job: channel-2 conversion gain at the typical corner
 gain:
@@ -39,16 +39,21 @@ split:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt -j 1 --out build/sim/startup_split
 	$(SIGNOFF) sim $(CONFIG) startup_fine --corner tt -j 1 --out build/sim/startup_fine
 
-# shortest benches at the crossings that the locked corners leave out; results in build/crossings/summary.txt
+# every block's shortest bench at the crossings that the locked corners leave out, at most JOBS runs at once;
+# results in build/crossings/summary.txt
 CROSSINGS = ss_low_passives_hot ss_low_passives_cold ff_high_passives_cold ff_high_passives_hot
+CROSSING_BENCHES = gain match testmode lo_block bias_block startup stability
 crossings:
 	@mkdir -p build/crossings
-	@pids=""; for corner in $(CROSSINGS); do for bench in gain match testmode; do \
-	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$${bench}_$$corner \
-	    > build/crossings/$${bench}_$$corner.txt 2>&1 & pids="$$pids $$!"; \
-	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	cat build/crossings/*.txt | grep -E "^row " | tee build/crossings/summary.txt; \
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim crossings/crossings.toml $$0 --corner $$1 -j 1 --out build/crossings/$${0}_$$1 \
+	    > build/crossings/$${0}_$$1.txt 2>&1' || status=1; \
+	cat build/crossings/*.txt | grep -E "^(row |[a-z_]+ [a-z_]+: )" | tee build/crossings/summary.txt; \
 	[ $$status = 0 ] || echo "a crossing run missed a row or did not run; see build/crossings/*.txt"; exit $$status
+
+# the drawn core cells, build/gds/mixer_core.gds and build/gds/lo_pair.gds
+layout:
+	python3 layout/core.py
 
 clean:
 	rm -rf build
