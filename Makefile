@@ -4,10 +4,10 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: gain test signoff check pending corners split crossings clean layout
+.PHONY: gain test layout extract signoff check pending corners split crossings clean
 
 # main job: channel-2 conversion gain at the typical corner
-gain:
+gain: extract
 	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER) -j 1 --out build/sim/gain
 
 test:
@@ -25,7 +25,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
-check: test signoff
+check: test extract signoff
 
 # one bench at every locked corner, each in its own run folder
 corners:
@@ -52,8 +52,14 @@ crossings:
 	[ $$status = 0 ] || echo "a crossing run missed a row or did not run; see build/crossings/*.txt"; exit $$status
 
 # the drawn core cells, build/gds/mixer_core.gds and build/gds/lo_pair.gds
+# drawn core: gds from the layout script, then Magic's extraction with each transistor's fingers merged
+DRAWN = mixer_core lo_pair
 layout:
-	python3 layout/core.py
+	$(PYTHON) layout/core.py
+
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
+	@for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 clean:
 	rm -rf build

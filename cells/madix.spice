@@ -9,23 +9,19 @@ xbias vgb nbias VDD VSS bias
 xmux vgb vgb_n gate_n ifc_p ifc_n TPAD TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_mux
 xctrl TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_ctrl
 
-* estimated wire loads
-* rf pins: met3 bottom plates of the coupling capacitors over field (12.4 aF/um2 on 4,200 um2 and the fringe) and the route
-cwrfp RF_P VSS 80f
-cwrfn RF_N VSS 80f
-* source nodes: quad, tails and coupling top plates in one place
-cwsa sa VSS 20f
-cwsb sb VSS 20f
+* estimated wire loads of the routes between blocks; the drawn core and pair carry their own extraction
+* rf pins: route from the pads to the coupling capacitors' bottom plates
+cwrfp RF_P VSS 15f
+cwrfn RF_N VSS 15f
 * lo buffer input stage and tail to the drawn pair
 cwlgp lo_gate_p VSS 10f
 cwlgn lo_gate_n VSS 10f
 cwlt lo_tail VSS 15f
-* lo route from the buffer pair to the coupling capacitors
+* lo route from the pair to the core's coupling capacitors
 cwlop cml_p VSS 30f
 cwlon cml_n VSS 30f
-* gate route to two switches each
-cwgp gate_p VSS 30f
-cwgn gate_n VSS 30f
+* gate_n to the hold switch in test_mux
+cwgn gate_n VSS 10f
 * core drains to the followers and the sense resistors
 cwifcp ifc_p VSS 20f
 cwifcn ifc_n VSS 20f
