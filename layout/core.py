@@ -198,12 +198,11 @@ def mixer_core(ly):
     # switching quad: strips ip sa in sb ip ..., fingers m1 m2 m3 m4 then mirrored, so every centroid is at x = 0
     devs = dict(m1=("gate_p", "sa", "ifc_p"), m2=("gate_n", "sa", "ifc_n"), m3=("gate_p", "sb", "ifc_n"), m4=("gate_n", "sb", "ifc_p"))
     fingers = ["m1", "m2", "m3", "m4"] * 6 + ["m4", "m3", "m2", "m1"] * 6
-    tracks = dict(sa=(0.3, 0.8), sb=(1.3, 1.8), ifc_n=(2.3, 2.8), ifc_p=(3.3, 3.8))
+    # source tracks stay 0.5 um wide for the rf current along the row; the ifc tracks are narrow and kept off sb
+    tracks = dict(sa=(0.15, 0.65), sb=(1.25, 1.75), ifc_n=(2.7, 3.0), ifc_p=(3.55, 3.85))
     xa, xb = mos_row(c, -24 * P, 0.0, 4.0, fingers, devs, "ifc_p", tracks, dict(gate_p=0, gate_n=1))
-    c.box("m2", -17.4, 0.3, xb + 0.3, 0.8)        # sa leaves on the left, down to the tails
-    c.box("m2", -16.2, 3.3, xb + 0.3, 3.8)        # ifc_p leaves on the left, up to the loads
-    c.box("m2", xa - 0.3, 2.3, 16.2, 2.8)         # ifc_n leaves on the right, up
-    c.box("m2", xa - 0.3, 1.3, 17.4, 1.8)         # sb leaves on the right, down
+    for net, x1, x2 in (("sa", -17.4, xb + 0.3), ("ifc_p", -16.2, xb + 0.3), ("ifc_n", xa - 0.3, 16.2), ("sb", xa - 0.3, 17.4)):
+        c.box("m2", x1, tracks[net][0], x2, tracks[net][1])   # sa and sb leave down to the tails, ifc up to the loads
     ring(c, -13.8, -1.1, 13.8, 6.0, m1="b")
     for s in (-1, 1):  # dummy bars to the ring's met1
         c.box("m1", s * 12.0, -1.1, s * 13.3, -0.3)
@@ -214,30 +213,31 @@ def mixer_core(ly):
     c.pin("m1", "gate_n", 19.5, 5.15, 20.0, 5.58)
 
     # tails: 24 units, sa and sb interleaved ABBA, a dummy at each end; bottoms on the vss bar
-    ytail = -12.58
+    # the sa and sb buses are 1.2 um apart to keep their coupling low
+    ytail = -13.58
     tails = res_array(c, -25.0, ytail, 2.0, 1.41, 11.8, [None] + abba(24, "sa", "sb") + [None])
-    c.box("m2", -25.7, -3.4, 25.7, -2.9)    # sa bus
-    c.box("m2", -25.7, -2.6, 25.7, -2.1)    # sb bus
+    buses = dict(sa=(-4.25, -3.85), sb=(-2.65, -2.25))
+    for y1, y2 in buses.values():
+        c.box("m2", -23.4, y1, 23.4, y2)
     for xc, net, bot, top in tails:
         if net:
-            yb = {"sa": (-3.4, -2.9), "sb": (-2.6, -2.1)}[net]
-            c.box("m1", xc - 0.4, top[3] - 0.2, xc + 0.4, yb[1])
-            c.cuts("via1", xc - 0.4, yb[0], xc + 0.4, yb[1], 0.15, 0.17, 0.09)
+            yb = buses[net]
+            c.box("m1", xc - 0.25, top[3] - 0.2, xc + 0.25, yb[1])
+            c.cuts("via1", xc - 0.25, yb[0], xc + 0.25, yb[1], 0.15, 0.17, 0.09)
     c.box("m1", -26.715, tails[0][2][1], 26.715, tails[0][2][3])   # vss bar over the bottom pads
-    ring(c, -26.305, -21.16, 26.305, -4.0, m1="lrb")
+    ring(c, -26.305, -22.16, 26.305, -5.0, m1="lrb")
     c.box("m1", -26.715, -1.51, 26.715, -1.1)     # quad ring to tail ring
     for s in (-1, 1):
-        c.box("m1", s * 26.305, -4.41, s * 26.715, -1.1)
+        c.box("m1", s * 26.305, -5.0, s * 26.715, -1.1)
     c.pin("m1", "vss", -1.0, tails[0][2][1], 1.0, tails[0][2][3])
-    c.pin("m2", "sa", -25.5, -3.4, -25.0, -2.9)
-    c.pin("m2", "sb", 25.0, -2.6, 25.5, -2.1)
+    c.pin("m2", "sa", -23.4, buses["sa"][0], -22.9, buses["sa"][1])
+    c.pin("m2", "sb", 22.9, buses["sb"][0], 23.4, buses["sb"][1])
     # quad to tails: sa down on the left, sb down on the right, on met3
-    c.stack(-17.4, 0.3, -16.6, 0.8, "m2", "m3")
-    c.stack(-17.4, -3.4, -16.6, -2.9, "m2", "m3")
-    c.box("m3", -17.4, -3.4, -16.6, 0.8)
-    c.stack(16.6, 1.3, 17.4, 1.8, "m2", "m3")
-    c.stack(16.6, -2.6, 17.4, -2.1, "m2", "m3")
-    c.box("m3", 16.6, -2.6, 17.4, 1.8)
+    for s, net in ((-1, "sa"), (1, "sb")):
+        x1, x2 = sorted((s * 16.6, s * 17.4))
+        c.stack(x1, tracks[net][0], x2, tracks[net][1], "m2", "m3")
+        c.stack(x1, buses[net][0], x2, buses[net][1], "m2", "m3")
+        c.box("m3", x1, buses[net][0], x2, tracks[net][1])
 
     # loads: 20 units, ifc_p and ifc_n interleaved ABBA, a dummy at each end; tops on the vdd bar
     yload = 17.68
@@ -254,15 +254,20 @@ def mixer_core(ly):
             c.box("m1", x1, bot[1], x2, bot[3])   # dummy to the ring's met1
     c.box("m1", loads[1][3][0], loads[1][3][1], loads[-2][3][2], loads[1][3][3])   # vdd bar
     ring(c, -22.305, 9.5, 22.305, 25.86, m1="lr")
+    for s in (-1, 1):   # load ring to the quad ring's vss bar, on met2 over the gate buses
+        x1, x2 = sorted((s * 22.305, s * 22.715))
+        c.stack(x1, -1.51, x2, -1.1, "m1", "m2")
+        c.box("m2", x1, -1.51, x2, 9.8)
+        c.stack(x1, 9.09, x2, 9.8, "m1", "m2")
     c.pin("m1", "vdd", -1.0, loads[1][3][1], 1.0, loads[1][3][3])
     c.pin("m2", "ifc_p", -21.0, 8.2, -20.5, 8.7)
     c.pin("m2", "ifc_n", 20.5, 7.4, 21.0, 7.9)
-    c.stack(-16.2, 3.3, -15.4, 3.8, "m2", "m3")
-    c.stack(-16.2, 8.2, -15.4, 8.7, "m2", "m3")
-    c.box("m3", -16.2, 3.3, -15.4, 8.7)
-    c.stack(15.4, 2.3, 16.2, 2.8, "m2", "m3")
-    c.stack(15.4, 7.4, 16.2, 7.9, "m2", "m3")
-    c.box("m3", 15.4, 2.3, 16.2, 7.9)
+    for s, net, bus in ((-1, "ifc_p", (8.2, 8.7)), (1, "ifc_n", (7.4, 7.9))):   # quad to loads on met3
+        x1, x2 = sorted((s * 15.4, s * 16.2))
+        yc = sum(tracks[net]) / 2
+        c.stack(x1, yc - 0.25, x2, yc + 0.25, "m2", "m3")
+        c.stack(x1, bus[0], x2, bus[1], "m2", "m3")
+        c.box("m3", x1, yc - 0.25, x2, bus[1])
 
     # rf coupling: four 32 um MIMs a side, mirrored about x = 0; bottom plates (met3) run out to the rf pins
     # on the outer edges, top plates (met4) come in to the source nodes beside the quad
@@ -271,10 +276,12 @@ def mixer_core(ly):
         X1, Y1, X2, Y2 = mim_block(c, x1, -35.0, 32.0, 2, 2)
         edge = X1 - 0.5 if s < 0 else X2 + 0.5
         c.pin("m3", rf, min(edge, edge - s * 1.0), -3.0, max(edge, edge - s * 1.0), -1.0)
+        # the strap narrows over the tail buses so that it covers its own bus only
         xin = X2 - 1.0 if s < 0 else X1 + 1.0
-        c.box("m4", xin, -5.0, s * 16.6, -1.6)
-        c.box("m3", s * 16.6, -3.4, s * 17.4, -1.6)
-        c.cuts("via3", s * 16.6, -3.4, s * 17.4, -1.6, 0.2, 0.2, 0.1)
+        y1, y2 = (-4.85, -3.25) if s < 0 else (-3.35, -1.75)
+        c.box("m4", xin, -4.85, s * 23.8, -1.75)
+        c.box("m4", s * 23.8, y1, s * 16.6, y2)
+        c.cuts("via3", s * 16.6, max(y1, buses[node][0]), s * 17.4, y2, 0.2, 0.2, 0.1)
 
     # lo coupling MIMs and gate-bias resistors, above the rf ones
     for s, gate, lo, vgb in ((-1, "gate_p", "lo_p", "vgb"), (1, "gate_n", "lo_n", "vgb_n")):
@@ -295,9 +302,10 @@ def mixer_core(ly):
         c.box("m1", xg - 0.4, 28.5, xg + 0.4, 29.6)
         c.box("m1", bot[0], 29.0, bot[2], bot[3])
         c.pin("m1", vgb, top[0], top[1], top[2], top[3])
-        ring(c, xg - 1.4, 29.4, xg + 1.4, 48.86)
+        ring(c, xg - 1.4, 29.4, xg + 1.4, 48.86, m1="r" if s < 0 else "l")
+        c.box("m1", s * 22.305, 26.0, s * 22.7, 29.4)   # to the load ring's met1
         c.box("psdm", xg - 1.935, 28.865, xg + 1.935, 49.395)
-    c.box("psdm", -26.84, -21.695, 26.84, -3.465)   # tails, ring included
+    c.box("psdm", -26.84, -22.695, 26.84, -4.465)   # tails, ring included
     c.box("psdm", -22.84, 8.965, 22.84, 26.395)     # loads, ring included
     return c
 
