@@ -1,11 +1,13 @@
 """Fits the test-mode formula's constants over the sign-off corners and two passive crossings and writes madix/testmode_constants.py.
 
-Run from the project's root: python3 -m madix.fit_testmode [--check CORNER@temp=T,vdd=V ...]
+Run from the project's root: python3 -m madix.fit_testmode [--out FOLDER] [--check CORNER@temp=T,vdd=V ...]
 """
 
 import argparse
 import concurrent.futures
+import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,54 +16,72 @@ from pathlib import Path
 import numpy
 
 from madix.errors import MeasurementError
-from madix.post import logged
-from madix.testmode import features
+from madix import plan
+from madix.post import gain_window, logged
+from madix.testmode import features, predict_gain_db
 
 # the crossings configuration holds the sign-off corners and the passive corners against the transistor corners
 CONFIG = "crossings/crossings.toml"
 CONFIGS = (Path("signoff/madix.limits.toml"), Path("crossings/crossings.toml"))
 # the four sign-off corners, each also at the other end of the supply range, and one slow and one fast corner
-# with the passives at the other extreme, so that the fit can tell resistors from transistors
+# with the passives at the other extreme, so that the fit sees resistors apart from transistors
 FIT_POINTS = ("tt", "ss_cold", "ss_hot", "ff_cold", "tt@vdd=1.62", "ss_cold@vdd=1.98", "ss_hot@vdd=1.98", "ff_cold@vdd=1.62",
               "ss_low_passives_hot", "ff_high_passives_cold")
 OUTPUT = Path("madix/testmode_constants.py")
+LIMIT_DB = 1.5
+WORKERS = len(os.sched_getaffinity(0))
 
 
 def corners():
     return {entry["name"]: entry for path in CONFIGS for entry in tomllib.loads(path.read_text()).get("corner", [])}
 
 
-def simulate(point):
+def run_name(corner, changes):
+    return re.sub(r"[^\w.+-]", "_", " ".join([corner] + [f"{name}={float(value)}" for name, value in changes]))
+
+
+def simulate(point, root):
     """Readings and gain of one testmode run; point is CORNER or CORNER@temp=T,vdd=V."""
-    corner, _, changes = point.partition("@")
+    corner, _, text = point.partition("@")
+    if corner not in corners():
+        raise MeasurementError(f"no corner {corner!r} in {', '.join(str(path) for path in CONFIGS)}")
     conditions = dict(corners()[corner])
-    out = Path("build/fit") / re.sub(r"[^\w.+-]", "_", point)
-    command = ["signoff", "sim", CONFIG, "testmode", "--corner", corner, "-j", "1", "--out", str(out)]
-    for change in filter(None, changes.split(",")):
-        name, value = change.split("=")
+    changes = [change.split("=") for change in filter(None, text.split(","))]
+    if any(len(change) != 2 or change[0] not in ("temp", "vdd") or not re.fullmatch(r"-?\d+(\.\d+)?", change[1]) for change in changes):
+        raise MeasurementError(f"point {point!r} is not CORNER@temp=T,vdd=V")
+    out = root / re.sub(r"[^\w.+-]", "_", point)
+    # files left from an earlier fit would otherwise pass for this run
+    shutil.rmtree(out, ignore_errors=True)
+    # samples 0 keeps the mismatch row out of a corner run; the bench's own at rows still run beside it
+    command = ["signoff", "sim", CONFIG, "testmode", "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    for name, value in changes:
         conditions[name] = float(value)
-        command += ["--at", change]
+        command += ["--at", f"{name}={value}"]
     done = subprocess.run(command, capture_output=True, text=True)
-    folder = out / "spec" / "testmode" / re.sub(r"[^\w.+-]", "_", " ".join([corner] + [f"{c.split('=')[0]}={float(c.split('=')[1])}" for c in filter(None, changes.split(","))]))
-    run, post = folder / "run.log", folder / "post.log"
-    # a missed row makes signoff sim exit non-zero, so the logs decide whether the run gave its figures
-    if not run.is_file() or not post.is_file():
+    folder = out / "spec" / "testmode" / run_name(corner, changes)
+    # a missed row makes signoff sim exit non-zero, so the run's own files decide whether it gave its figures.
+    # the gain is taken from the waves as the post step does, because the post step stops at constants of another form.
+    if not (folder / "run.log").is_file() or not (folder / "testmode.raw").is_file():
         raise MeasurementError(f"testmode at {point} did not run: {done.stdout[-400:]} {done.stderr[-400:]}")
-    found = {name: logged(folder, name, log) for name, log in (("i_rep_ua", "run.log"), ("v_cm_v", "run.log"), ("cg_db", "post.log"))}
-    return {"point": point, "vdd": float(conditions["vdd"]), "temp": float(conditions["temp"]), **found}
+    return {"point": point, "vdd": float(conditions["vdd"]), "temp": float(conditions["temp"]),
+            "i_rep_ua": logged(folder, "i_rep_ua"), "v_cm_v": logged(folder, "v_cm_v"),
+            "cg_db": gain_window(folder / "testmode.raw", plan.LO_HZ[2])}
 
 
-def run_all(points):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(8, len(points))) as pool:
-        return list(pool.map(simulate, points))
+def run_all(points, root):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(WORKERS, len(points))) as pool:
+        return list(pool.map(lambda point: simulate(point, root), points))
 
 
 def fit(runs):
+    """Least-squares constants of the fitted terms, with the known part of every run taken off its gain."""
     rows = [features(run["i_rep_ua"] * 1e-6, run["v_cm_v"], run["vdd"], run["temp"]) for run in runs]
     known = numpy.array([row[0] for row in rows])
     basis = numpy.array([row[1] for row in rows])
     if basis.shape[1] >= len(runs):
         raise MeasurementError("the fit needs more points than constants")
+    if numpy.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise MeasurementError("the fit points do not separate the terms: vary temperature and supply")
     solution, *_ = numpy.linalg.lstsq(basis, numpy.array([run["cg_db"] for run in runs]) - known, rcond=None)
     return [float(value) for value in solution]
 
@@ -72,25 +92,31 @@ def write(constants, runs):
     OUTPUT.write_text("\n".join(lines) + "\n")
 
 
+def report(runs, predict):
+    worst = 0.0
+    for run in runs:
+        error = predict(run) - run["cg_db"]
+        worst = max(worst, abs(error))
+        print(f"{run['point']}: i_rep {run['i_rep_ua']:.2f} uA, v_cm {run['v_cm_v']:.4f} V, gain {run['cg_db']:.3f} dB, error {error:+.3f} dB")
+    return worst
+
+
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("--check", nargs="*", default=[], help="held-out points, CORNER@temp=T,vdd=V, judged with the frozen constants")
+    parser.add_argument("--out", type=Path, default=Path("build/fit"), help="folder for the runs")
     options = parser.parse_args(arguments)
     if options.check:
-        from madix.testmode import predict_gain_db
-        worst = 0.0
-        for run in run_all(options.check):
-            error = predict_gain_db(run["i_rep_ua"] * 1e-6, run["v_cm_v"], run["vdd"], run["temp"]) - run["cg_db"]
-            worst = max(worst, abs(error))
-            print(f"{run['point']}: gain {run['cg_db']:.3f} dB, error {error:+.3f} dB")
-        print(f"worst error {worst:.3f} dB over {len(options.check)} held-out points")
-        return 0 if worst <= 1.5 else 1
-    runs = run_all(FIT_POINTS)
+        runs = run_all(options.check, options.out)
+        worst = report(runs, lambda run: predict_gain_db(run["i_rep_ua"] * 1e-6, run["v_cm_v"], run["vdd"], run["temp"]))
+        print(f"worst error {worst:.3f} dB over {len(runs)} held-out points")
+        return 0 if worst <= LIMIT_DB else 1
+    runs = run_all(FIT_POINTS, options.out)
     constants = fit(runs)
     write(constants, runs)
-    for run in runs:
-        print(f"{run['point']}: i_rep {run['i_rep_ua']:.2f} uA, v_cm {run['v_cm_v']:.4f} V, gain {run['cg_db']:.3f} dB")
-    print("constants", constants)
+    worst = report(runs, lambda run: predict_gain_db(run["i_rep_ua"] * 1e-6, run["v_cm_v"], run["vdd"], run["temp"], constants))
+    print("constants", ", ".join(f"{value:.6g}" for value in constants))
+    print(f"worst error {worst:.3f} dB over {len(runs)} fitted points")
     return 0
 
 

@@ -119,8 +119,8 @@ def testmode(folder):
     replica = logged(folder, "i_rep_ua") * 1e-6
     common_mode = logged(folder, "v_cm_v")
     measured = gain_window(folder / "testmode.raw", plan.LO_HZ[2])
-    predicted = predict_gain_db(replica, common_mode, vdd, temperature)
     emit("cg_db", measured)
+    predicted = predict_gain_db(replica, common_mode, vdd, temperature)
     emit("predicted_db", predicted)
     emit("cg_error_db", abs(predicted - measured))
 

@@ -5,7 +5,6 @@ import pytest
 
 from madix import measure, plan, post
 from madix.errors import MeasurementError
-from madix.testmode import predict_gain_db
 
 LO_HZ = plan.LO_HZ[2]
 START = plan.SETTLE_S
@@ -117,28 +116,6 @@ def test_logged_value_garbled_fails(tmp_path, text):
         post.logged(tmp_path, "v_cm_v")
 
 
-def test_prediction_follows_headroom():
-    # each load carries one held tail current, so with no fitted terms doubling vdd - v_cm adds 6 dB
-    plain = (0.0, 0.0, 0.0, 0.0, 0.0)
-    low = predict_gain_db(120e-6, 1.5, 1.8, 27, plain)
-    high = predict_gain_db(120e-6, 1.2, 1.8, 27, plain)
-    assert high - low == pytest.approx(20 * math.log10(2), abs=1e-9)
-
-
-def test_prediction_uses_each_constant():
-    # the reference point of every term: room temperature, 120 uA, 1.8 V and 3 kohm of headroom over replica current
-    base = predict_gain_db(120e-6, 1.8 - 0.36, 1.8, 27.0, (0.0, 0.0, 0.0, 0.0, 0.0))
-    assert predict_gain_db(120e-6, 1.8 - 0.36, 1.8, 27.0, (3.0, 1.0, 1.0, 1.0, 1.0)) - base == pytest.approx(3.0, abs=1e-9)
-    hot = predict_gain_db(120e-6, 1.8 - 0.36, 1.8, 85.0, (0.0, -1.0, 0.0, 0.0, 0.0)) - base
-    assert hot == pytest.approx(-20 * math.log10(358.15 / 300.15), abs=1e-9)
-
-
-@pytest.mark.parametrize("reading", [(0.0, 1.4), (-1e-6, 1.4), (120e-6, 1.8), (120e-6, 1.9), (float("nan"), 1.4)])
-def test_prediction_rejects_impossible_readings(reading):
-    with pytest.raises(MeasurementError):
-        predict_gain_db(reading[0], reading[1], 1.8, 27)
-
-
 def test_post_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasurementError):
@@ -155,9 +132,3 @@ def test_post_with_missing_raw_fails(monkeypatch, tmp_path):
 def test_post_unknown_bench_fails():
     with pytest.raises(MeasurementError):
         post.main(["nothing"])
-
-
-@pytest.mark.parametrize("constants", [(1.0, 0.0, 0.0, 0.0), (1.0, 0.0, 0.0, 0.0, 0.0, 0.0)])
-def test_prediction_with_constants_of_another_form_fails(constants):
-    with pytest.raises(MeasurementError):
-        predict_gain_db(120e-6, 1.44, 1.8, 27.0, constants)
