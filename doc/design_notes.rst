@@ -38,3 +38,27 @@ The first start-up bench ran one transient with a 1 ns maximum step, so the gain
 Test-mode formula at passive crossings
 --------------------------------------
 The first formula had four constants fitted over the four corners at both supply ends. Those corners always pair slow transistors with high resistors and fast with low, so the fit could not tell the two apart, and slow transistors with low resistors at 85 C and 1.62 V were predicted 1.69 dB high. The formula now takes the resistor corner from the ratio of its two readings, and the fit includes one slow corner with low passives and one fast corner with high passives.
+
+IF output headroom
+------------------
+With nfet_01v8 followers of 100/0.15 um the IF outputs sat at 0.42 V at tt and 0.23 V at ss_hot, 13 mV above the sinks' vdsat of 0.22 V, and at the troughs of the gain bench's own signal the sinks were 60 mV into triode (gain bench, ``sink_margin_v``). The followers are now nfet_01v8_lvt of 200/0.15 um, which lowers their gate-source voltage by about 0.13 V. The outputs sit at 0.37 V at ss_hot and the troughs keep 71 mV above vdsat (gain bench on the schematic). Sinks of 1.5 mA were also tried. They gained 17 mV of margin and cost 0.1 dB of gain, so the sinks stay at 2 mA.
+
+Run time of the extracted core
+------------------------------
+Magic extracts every gate finger as its own transistor, so the quad became 48 instances and the pair 40. A channel-2 gain run at tt then took 64 s of CPU against 27 s on the schematic, which would have put the whole sign-off run well past 30 minutes. ``layout/merge_fingers.py`` now writes the project's extracted netlist from Magic's, with each transistor's fingers merged into one instance (w and the junction areas summed, nf the finger count) and every capacitor kept. The same run then takes 29 s, and its gain agrees with Magic's own netlist within 0.001 dB (6.636 against 6.637 dB).
+
+Stability bench
+---------------
+Opened at the gate of xm1 with every other loop closed, the cascoded diode of the bias core gave a loop gain of -2.9 at DC, because without xm1 the rest of the core is a positive loop above unity. The bias loops are now measured as a chain, the cascoded diode with the core and the cascode bias held open, the cascode bias with the core held open, then the core. A held loop is opened by adding its own voltage-injection run in proportion, which is exact for the linear circuit. The off start-up loop failed the check that a sweep starts on its DC plateau, because its gain at 1 kHz is coupling through xsu3's gate-drain capacitance, so that check applies only to a loop at or above unity at the first point. ngspice restarts its ``rusage time`` count at every ``reset``, so the bench adds one reading for every run.
+
+Drawn core
+----------
+A met4 strap to the first LO coupling capacitor touched its via3 column only at the edge, and LVS reported one cap_mim_m3_1 top plate missing from gate_p. The tap-ring corners first had overlapping mcon cuts (ct.1, ct.2, mcon.2), and a met4 strap sat too close to a capacitor's top plate (met4.2). All three were mended in ``layout/core.py``. Magic counts the met4 top plate over the capm as met4-to-met3 wiring, which adds 363 fF from each source node to its RF pin, in parallel with the 8.2 pF coupling capacitor. A ladder of met4 strips in place of the sheet raised that figure to 454 fF, so the sheet stays.
+
+The first drawing tied the tap rings of the loads and of the gate-bias resistors to vss only through the substrate. Each ring now has a metal link to the vss bar. The sa and sb tail buses first ran 0.3 um apart, which gave 14.5 fF between the two source nodes. At 1.2 um apart the figure is 10.4 fF (``signoff extract signoff/core.toml mixer_core``), and the drawn core's return loss at ss_hot rose from 11.13 to 11.34 dB (core_match bench). When the tail array moved down to make that room, its psdm was left behind (KLayout psdm.1), and it now moves with the array. Drain strips with met1 only under the IF tracks cut each source-to-IF coupling by 2.7 fF but raised sa to sb by 2.6 fF, because the drain met1 had shielded the two source nodes from each other, so that change was not kept.
+
+Test-mode prediction under mismatch
+-----------------------------------
+The formula fitted before weighted the headroom reading 3.3 times as strongly as gm R_L does, so the readings' own mismatch reached the prediction amplified. With 16 mismatch samples at tt its worst error was 1.76 dB while the simulated gain moved by a sigma of 0.02 dB. The formula now takes the headroom with weight one and the replica current at -10 dB a decade, the slope of gm/I of a 48/0.15 um switch at its held density, and fits only an offset, a temperature slope and a supply slope. The same 16 samples then give at most 0.25 dB. A shift of vgb by 15.5 mV moved the held current by 3.1 % and the gain by only 0.008 dB, so most of what error is left comes from the gate-bias replica's own offset, which moves both readings and not the gain. A test replica of one third of a half or larger read I_rep 6 to 8 % low at ss_cold, because its current dropped 0.6 to 0.8 V across the pad's transmission gate. The replica is one sixth of a half, which drops 0.31 V and reads about 2 % low.
+
+The post script first computed the prediction before it printed the simulated gain, so constants of an older form of the formula stopped every fit run before it gave its gain. The gain is now printed first, and the fit takes it from the waves with the post script's own gain window. A fit run at a corner also ran the mismatch row's 16 samples, so the fit passes ``--samples 0``. Decks copied out of a run folder and run in plain ngspice lacked signoff's ``set ngbehavior=hsa`` and found another operating point (1.417 V against 1.437 V of common mode), so such diagnostic runs need the same set lines.
