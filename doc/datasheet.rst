@@ -3,7 +3,7 @@ Madix datasheet
 
 Madix is the I-path down-conversion mixer of a direct-conversion MB-OFDM UWB receiver on SKY130. It converts the LNA's differential output in Mode 1 channels 1 to 3 (3,432, 3,960 and 4,488 MHz) to baseband from 20 to 264 MHz. A double-balanced nfet_01v8 quad switches the RF current that its res_high_po tail resistors and MIM coupling capacitors deliver to its source nodes, so the input is matched to 50 ohm a side without a network or a transconductor. The technique follows "A Wideband Down-Converter for the Ultra-Wideband System" (Kim et al.), Section II.
 
-Every figure here is from transistor-level simulation of the schematic with estimated wire loads. No block is drawn or extracted yet, and the Verilog-A model is not written, so no figure comes from an extracted layout or from the model.
+The quad with its tails, loads and coupling components (mixer_core) and the LO buffer's switching pair with its loads (lo_pair) are drawn and extracted. Every figure of the whole circuit is simulated with these two cells as extracted netlists (capacitance only, each transistor's fingers merged) and the other blocks as schematics with estimated wire loads. The Verilog-A model is not written yet, so no figure comes from the model.
 
 Pins
 ----
@@ -22,7 +22,7 @@ Pins
      - LO, 0 dBm available from 100 ohm differential (0.894 V peak differential open circuit), AC-coupled inside
    * - IF_P, IF_N
      - output
-     - baseband into 2 pF and 10 kohm differential
+     - baseband into 2 pF and 10 kohm differential, common mode 0.35 to 0.81 V over the corners and crossings
    * - TEST
      - input
      - test mode when high, pulled down inside by about 100 kohm
@@ -44,7 +44,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-All values come from the whole ``signoff run signoff/madix.toml`` whose time is given in the README, on the schematic. Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
+Every value in this section comes from the whole ``.ci/run`` at commit e8fcadb (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -58,66 +58,94 @@ All values come from the whole ``signoff run signoff/madix.toml`` whose time is 
      - Bench
    * - Conversion gain, channel 2 (dB)
      - at least 0
-     - 6.24
-     - 6.63
-     - 5.13
-     - 7.17
+     - 6.65
+     - 7.25
+     - 6.41
+     - 7.25
      - gain
    * - Conversion gain, channels 1 to 3 (dB)
      - at least 0
-     - 6.21
-     - 6.59
-     - 4.96
-     - 7.10
+     - 6.63
+     - 7.25
+     - 6.37
+     - 7.20
      - channels
    * - Differential return loss, 3.1 to 4.9 GHz (dB)
      - at least 10
-     - 13.46
-     - 13.21
-     - 12.48
-     - 12.75
+     - 12.22
+     - 11.92
+     - 11.40
+     - 11.81
      - match
+   * - Return loss of the drawn core alone (dB)
+     - at least 10
+     - 12.19
+     - 11.89
+     - 11.34
+     - 11.81
+     - core_match
    * - Gain after a supply ramp, worst of 1 us and 100 us (dB)
      - at least 0
-     - 6.24
-     - 6.62
-     - 5.12
-     - 7.17
+     - 6.64
+     - 7.25
+     - 6.40
+     - 7.25
      - startup
+   * - Lowest phase margin of the feedback loops (degrees)
+     - at least 45
+     - 57.6
+     - 56.3
+     - 57.1
+     - 58.9
+     - stability
    * - Test-mode prediction error (dB)
      - at most 1.5
-     - 0.42
-     - 0.07
-     - 0.26
+     - 0.04
+     - 0.13
+     - 0.16
      - 0.03
      - testmode
    * - DSB noise figure, estimate from .noise with the switches frozen (dB)
      - at most 20 (stretch)
-     - 8.4
-     - 7.6
-     - 9.9
-     - 6.6
+     - 9.32
+     - 8.42
+     - 11.05
+     - 7.30
      - noise
    * - LO amplitude at the quad gates, channels 1 to 3 (V peak)
      - 0.28 to 0.42 (budget)
-     - 0.355 to 0.378
-     - 0.366 to 0.393
-     - 0.336 to 0.364
-     - 0.373 to 0.390
+     - 0.332 to 0.360
+     - 0.340 to 0.373
+     - 0.310 to 0.343
+     - 0.354 to 0.377
      - channels
    * - Running tail current a side (mA)
      -
-     - 1.94
-     - 1.54
-     - 1.71
-     - 2.27
+     - 1.90
+     - 1.50
+     - 1.68
+     - 2.23
      - gain
    * - Switch drain-source voltage, running (V)
      - at least 0.5 (budget)
-     - 0.77
-     - 0.72
-     - 0.56
-     - 0.97
+     - 0.79
+     - 0.74
+     - 0.58
+     - 0.99
+     - gain
+   * - IF output common mode (V)
+     -
+     - 0.58
+     - 0.41
+     - 0.38
+     - 0.78
+     - gain
+   * - Sink drain voltage above vdsat at the signal's trough (V)
+     - above 0
+     - 0.302
+     - 0.183
+     - 0.082
+     - 0.535
      - gain
 
 At the typical corner only:
@@ -131,49 +159,179 @@ At the typical corner only:
      - Bench
    * - Supply current, LO at channel 2 (mA)
      - at most 20
-     - 13.53
+     - 13.55
      - current
    * - LO-to-IF isolation, worst of 16 mismatch samples (dB)
      - at least 40
-     - 65.4
+     - 65.0
      - isolation
    * - Rejection of a 10 mV, 1 MHz supply ripple, worst of 16 mismatch samples (dB)
      - at least 30
-     - 59.7
+     - 62.2
      - ripple
+   * - Test-mode prediction error, worst of 16 mismatch samples (dB)
+     - at most 1.5
+     - 0.25
+     - testmode
    * - LO voltage at the pins (V peak differential)
      -
-     - 0.883
+     - 0.881
      - isolation
 
-The rows held at the typical corner alone were also run once at the other corners with ``signoff sim`` outside sign-off, two mismatch samples each where the row has samples. Supply current is 11.09 mA (ss_cold), 11.77 mA (ss_hot) and 15.47 mA (ff_cold). LO-to-IF isolation is at least 75.8, 77.4 and 69.7 dB, and supply rejection at least 69.5, 58.7 and 73.3 dB, at the same three corners.
-
-At fast transistors with low resistors, 85 C and 1.62 V, the conversion gain is 3.86 dB and the return loss 13.13 dB (rows gain_fast_hot_low and return_loss_fast_hot_low of the same run). IIP3, IIP2 and the model's agreement with the transistors wait for the Verilog-A model.
+The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.75 dB, the return loss 12.07 dB and the test-mode prediction error 0.65 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.15 dB. IIP3, IIP2 and the model's agreement with the transistors wait for the Verilog-A model.
 
 .. image:: plots/conversion_gain.png
 
 .. image:: plots/return_loss.png
 
-The plots are drawn by ``doc/plots.py`` from the same run.
+The plots are drawn by ``doc/plots.py`` from the same run's madix configuration (``python3 doc/plots.py build/signoff/madix``, which needs matplotlib).
+
+Crossings
+---------
+
+``make crossings`` runs every block's shortest bench at the four crossings of the specification's ranges that the locked corners leave out. Each has slow transistors with low resistors and capacitors (at 1.62 V, -40 C and 85 C) or fast transistors with high ones (at 1.98 V and -40 C, and at 1.62 V and 85 C). The run at commit 9895337 met every row and every block worked. The testmode bench also ran its 16 mismatch samples at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, low, -40 C
+     - ss, low, 85 C
+     - ff, high, -40 C
+     - ff, high, 85 C
+     - Bench
+   * - Conversion gain, channel 2 (dB)
+     - 6.02
+     - 4.84
+     - 8.48
+     - 5.98
+     - gain
+   * - Return loss, 3.1 to 4.9 GHz (dB)
+     - 12.39
+     - 12.24
+     - 12.00
+     - 11.15
+     - match
+   * - Test-mode prediction error (dB)
+     - 0.18
+     - 0.31
+     - 0.13
+     - 0.50
+     - testmode
+   * - Test-mode prediction error, worst of 16 samples (dB)
+     - 0.52
+     - 0.67
+     - 0.39
+     - 0.79
+     - testmode
+   * - Gain after a supply ramp (dB)
+     - 6.02
+     - 4.83
+     - 8.48
+     - 5.98
+     - startup
+   * - Lowest phase margin (degrees)
+     - 57.4
+     - 57.9
+     - 58.4
+     - 60.3
+     - stability
+   * - LO amplitude at the gates, channels 1 to 3 (V peak)
+     - 0.368 to 0.389
+     - 0.330 to 0.351
+     - 0.327 to 0.355
+     - 0.305 to 0.333
+     - lo_block
+   * - LO buffer supply current (mA)
+     - 6.82
+     - 6.25
+     - 4.70
+     - 4.38
+     - lo_block
+   * - Gate-bias replica current (uA)
+     - 122.0
+     - 154.9
+     - 88.9
+     - 112.4
+     - bias_block
+   * - VDD less vgb (V)
+     - 0.416
+     - 0.325
+     - 0.898
+     - 0.452
+     - bias_block
+   * - IF output common mode (V)
+     - 0.380
+     - 0.350
+     - 0.814
+     - 0.483
+     - gain
+   * - Sink margin to vdsat at the trough (V)
+     - 0.133
+     - 0.024
+     - 0.587
+     - 0.197
+     - gain
+   * - Switch drain-source voltage, running (V)
+     - 0.718
+     - 0.572
+     - 1.021
+     - 0.577
+     - gain
+
+Drawn core
+----------
+
+.. image:: plots/core_layout.png
+
+mixer_core measures 194 by 96.4 um and lo_pair 26.4 by 13.7 um. The quad is one row of 48 fingers of 4 um in the order m1 m2 m3 m4 six times and then mirrored, so the four devices share one centroid, with two dummy fingers on vss at each end. The 24 tail units and the 20 load units are interleaved arrays of the two sides (ABBA) with a dummy unit on vss at each end. The RF coupling capacitors are two blocks of four 32 um MIMs mirrored about the quad's axis, with each bottom plate (met3) on the RF pin side. Every tap ring is tied to vss by metal. lo_pair holds the two 40 um devices in 2 um fingers interleaved in pairs (ABBA) with dummies, and the two 150 ohm loads.
+
+Both cells are clean in Magic's DRC and the kit's KLayout deck and match their schematics in netgen (``signoff run signoff/core.toml``). Magic's extraction puts 21 fF from each source node to VSS, 10.4 fF between the two source nodes, about 9 fF from each source node to each core IF node and 66 fF from each RF pin to VSS. The whole-circuit benches take that extraction with the fingers of each transistor merged (``make extract``), which runs in the time of the schematic and gives the same gain within 0.001 dB at tt.
+
+.. image:: plots/lo_pair_layout.png
 
 Test mode
 ---------
 
-With TEST high the LO buffer tail is turned off and the lo_n gates of the quad are grounded, so one switch of each half conducts the tail current set by the gate bias replica, whether or not an LO is applied. Each load then carries one held tail current, and the core IF common mode is VDD minus that current times R_L. TSEL selects what reaches TPAD: low connects the drain of a test replica (a twelfth of one half of the quad, on the same gate bias) and high connects the midpoint of two 20 kohm sense resistors across the core IF nodes. In normal mode both transmission gates are off and the replica draws no current.
+With TEST high the LO buffer tail is turned off and the lo_n gates of the quad are grounded, so one switch of each half conducts the tail current set by the gate-bias replica, whether or not an LO is applied. Each load then carries one held tail current, and the core IF common mode is VDD minus that current times R_L. TSEL selects what reaches TPAD. Low connects the drain of a test replica, which is one sixth of one half of the quad on the same gate bias (16/0.15 um in four 4 um fingers over two 3 kohm tail units in parallel, about 240 uA at tt). High connects the midpoint of two 22.4 kohm sense resistors across the core IF nodes, each made of eight load units in series. In normal mode both transmission gates are off and the replica draws no current.
 
 Tester procedure:
 
 1. Apply VDD with TEST high. No LO or RF is needed.
 2. With TSEL high, read TPAD with a high-impedance voltmeter. This is V_cm.
 3. With TSEL low, force TPAD to V_cm and read the current that flows into it. This is I_rep.
-4. Compute the predicted channel-2 conversion gain, with T the test temperature in kelvin::
+4. Compute the predicted channel-2 conversion gain in dB, with T the test temperature in kelvin::
 
-      G = c0 + 20 log10(VDD - V_cm) + c1 * 20 log10(T / 300.15 K) + c2 * log10(I_rep / 120 uA)
-          + c3 * (VDD - 1.8 V) + c4 * 20 log10((VDD - V_cm) / I_rep / 3 kohm)
+      G = c0 + 20 log10((VDD - V_cm) / 1 V) - 10 log10(I_rep / 240 uA)
+          + c1 * 20 log10(T / 300.15 K) + c2 * (VDD - 1.8 V)
 
-   with c0 = 14.5038 dB, c1 = -2.04619, c2 = 26.7832 dB, c3 = -1.05351 dB/V and c4 = 2.28501.
+   with c0 = 15.3945 dB, c1 = -0.640428 and c2 = 1.90231 dB/V.
 
-No constant is adjusted per part. The constants are fitted by ``python3 -m madix.fit_testmode`` over ten transistor-level points: the four corners, each also at the other end of the supply range, and two corners with the passives against the transistors (slow with low resistors at 85 C, fast with high resistors at -40 C). At eight points left out of the fit, the prediction lies within 0.76 dB of the simulated gain, and at the four corners within 0.42 dB.
+The conversion gain goes as (2/pi)(gm + gmb) R_L times the losses after the core, which is gm/I times I R_L. The readings enter with fixed weights, and three constants are fitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Weight
+     - Meaning
+   * - 20 log10(VDD - V_cm)
+     - 1
+     - held tail current times R_L
+   * - log10(I_rep / 240 uA)
+     - -10 dB a decade
+     - gm/I of the switch at its held density of about 30 uA/um
+   * - c0
+     - fitted
+     - 2/pi, gmb/gm, the running-to-held ratio of gm R_L, the follower and IF load losses
+   * - c1
+     - fitted
+     - gm/I at a given density falls as the die warms
+   * - c2
+     - fitted
+     - a low supply takes the running switches and the followers toward triode
+
+No constant is adjusted per part. The constants are fitted by ``python3 -m madix.fit_testmode`` over ten transistor-level points on the extracted core: the four corners, each also at the other end of the supply range, and two corners with the passives against the transistors. The fitted points lie within 0.31 dB of the simulated gain, and six points left out of the fit within 0.65 dB (``python3 -m madix.fit_testmode --check``, at commit 9895337).
 
 Blocks
 ------
@@ -184,20 +342,23 @@ Blocks
    * - Block
      - Contents
      - Main values at tt, and their source
-   * - mixer_core
+   * - mixer_core (drawn)
      - quad of nfet_01v8 48/0.15 um with 12 fingers, 250 ohm tails (twelve 3 kohm res_high_po units), 281 ohm loads, 8.2 pF RF coupling (four MIM squares a side), 1 pF LO coupling and 15 kohm gate-bias resistors
-     - 1.46 mA a side with the LO off, 1.94 mA running (gain bench)
+     - 1.46 mA a side with the LO off, 1.90 mA running (gain bench)
+   * - lo_pair (drawn)
+     - CML pair 40/0.15 um with 150 ohm res_high_po loads
+     - tail current from lo_buffer
    * - lo_buffer
-     - CML pair 40/0.15 um with 150 ohm res_high_po loads, tail set by v(nbias) across a 14 kohm res_high_po through a small amplifier loop, hold by a transmission gate and a pull-down on the tail gate
-     - 5.5 mA (lo_block bench)
+     - input coupling and gate bias of the pair, the 92-finger tail set by v(nbias) across a 14 kohm res_high_po through a small amplifier loop, hold by a transmission gate and a pull-down on the tail gate
+     - 5.46 mA with the extracted lo_pair (lo_block bench at tt, commit e8fcadb)
    * - if_buffer
-     - nfet source followers 100/0.15 um on nfet sinks of 20 nbias units
+     - nfet_01v8_lvt source followers 200/0.15 um on nfet sinks of 20 nbias units
      - 2 mA a side by design (20 units of the 100 uA nbias reference)
    * - bias
      - cascoded constant-gm reference with res_high_po R_B and start-up, gate-bias replica of one twelfth of a half fed with 120 uA, nbias reference of 100 uA, MIM decoupling
-     - 0.38 mA (bias_block bench)
+     - 0.38 mA, 119 uA into the gate-bias replica (bias_block bench at tt, commit e8fcadb)
    * - test_mux
-     - test replica, IF common-mode sense resistors, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on TEST and TSEL
+     - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on TEST and TSEL
      - no current in normal mode
    * - test_ctrl
      - decode of TEST and TSEL in sky130_fd_sc_hd cells (hand-written netlist)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was worked later from the plan and the specification alone. Each row below is a case that held for the plan, with its severity, the fix taken and the run that covers it. The figures come from the whole ``signoff run signoff/madix.toml`` whose time is given in the README, unless the row names another run. All of them are on the schematic with estimated wire loads, because no block is drawn yet.
+The plan was reviewed before design work, and a second set of cases was worked later from the plan and the specification alone. A third review took the first cut and the plan for the drawn core. Each row below is a case that held, with its severity, the fix taken and the run that covers it. The figures of the first two tables come from the whole ``signoff run signoff/madix.toml`` of the first cut at commit 9a1e154, on the schematic with estimated wire loads, unless the row names another run. They were not run again on the extracted core, and the datasheet gives the present figures.
 
 First review
 ------------
@@ -93,3 +93,63 @@ Second review
      - Return-loss tones on a 20 MHz grid fall on each other's LO images and on the LO, so a failing match can read as a pass.
      - Tones 60 MHz apart from 3,100 to 4,900 MHz, so no image about the 3,960 MHz LO and no LO harmonic falls on a tone. The 50 ns window stays coherent for every tone.
      - match bench (31 tones).
+
+Third review
+------------
+
+The first cut was reviewed again as netlists, waveforms and held-out runs, and the plan for the drawn core was worked by reading alone. The D rows are cases seen in the first cut, and the E rows are faults shown in the plan for the drawn core. Figures marked CI come from the whole run of ``.ci/run`` given in the README, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result
+   * - D1
+     - serious
+     - The LO buffer's tail current is set by a loop (amplifier, pass pfet, compensation capacitor) that was shown stable only by a current-pulse run of its block bench.
+     - A stability bench breaks every feedback loop of the whole circuit at its operating point with a series voltage and a shunt current probe (Tian's double injection) and prints each loop's margin and unity-gain frequency.
+     - stability bench, row stability (CI): lowest margin 56.3 degrees (ss_cold) over the four corners, always on the cascoded diode of the bias core. The LO tail loop keeps at least 67.8 degrees (ff_cold). At the four crossings (``make crossings``) the lowest margin is 57.4 degrees.
+   * - D2
+     - serious
+     - Under mismatch at tt the prediction moved by a sigma of 0.56 dB against 0.013 dB of simulated gain, because the fitted constants weighted the headroom reading about 3.3 times as strongly as gm R_L does.
+     - The formula takes 20 log10(VDD - V_cm) with weight one and the replica current at -10 dB a decade, and fits only an offset, a temperature slope and a supply slope. The test replica is one sixth of a half in the quad's 4 um fingers, and the sense resistors are load units.
+     - row test_prediction_mismatch, 16 samples at tt (CI): at most 0.25 dB. The fitted points lie within 0.31 dB (``python3 -m madix.fit_testmode``), and six points left out of the fit within 0.65 dB (``--check``). ``make crossings`` ran the 16 samples at each crossing too, at most 0.79 dB (fast transistors with high passives at 85 C).
+   * - D3
+     - minor
+     - The followers' outputs sat at 0.23 V at ss_hot, 13 mV above the sinks' vdsat, and the troughs of the signal took the sinks into triode.
+     - Followers of nfet_01v8_lvt, 200/0.15 um. The gain bench prints the output common mode and the sinks' margin to vdsat at the trough of the signal.
+     - gain bench (CI): output common mode 0.38 to 0.78 V over the corners, margin at the trough at least 82 mV (ss_hot). At the crossings at least 24 mV (slow transistors, low passives, 85 C, ``make crossings``).
+   * - D4
+     - minor
+     - The crossings ran the gain, match and testmode benches only.
+     - ``make crossings`` runs every block's shortest bench (gain, match, testmode, lo_block, bias_block, startup, stability) at the four crossings.
+     - ``make crossings``: every row met and every block working, recorded in the datasheet.
+   * - E1
+     - serious
+     - The gain bench read the tail current from device vectors, which the extracted core does not have, so the gain row would have had no figure.
+     - The tail current is read as twelve times the current of a copy of the tail unit held at v(sa) by a bench buffer. sa is a port of mixer_core.
+     - gain bench on the schematic at tt: 1.456 mA held-off and 1.938 mA running, against 1.456 and 1.940 mA from the device vectors. On the extracted core (CI) the row has its figure at every corner.
+   * - E2
+     - serious
+     - The circuit fault patched cells/mixer_core.spice, which is no longer simulated once the core is extracted.
+     - The fault (swapped_hold_gate) exchanges hold and hold_b on the transmission gate of the LO buffer's tail, a block that stays schematic.
+     - faults check (CI). On a patched copy the gain at tt is -13.3 dB.
+   * - E3
+     - serious
+     - Every node of the LO tail loop is inside a listed cell, so a series probe in a deck is dropped with the deck's copy of that cell.
+     - The stability bench is a command bench that puts its probes into a copy of the netlist that signoff supplies, finding the broken devices by their connections.
+     - stability bench (CI).
+   * - E4
+     - serious
+     - Magic extracts every gate finger as its own transistor, which more than doubles the run time of the whole circuit.
+     - ``layout/merge_fingers.py`` writes the project's extracted netlist from Magic's with each transistor's fingers merged and every capacitor kept, and the madix configuration signs off on it.
+     - gain bench at tt: 29 s of CPU merged against 64 s with Magic's fingers, the gains within 0.001 dB. The whole CI time is in the README.
+   * - E5
+     - minor
+     - The constant-gm core is a positive loop that never reaches unity, so a lowest-margin measurement would fail on it or drop it.
+     - Each loop that crosses unity gets a margin, and each loop that never does is printed with its peak gain. The measurement's tests hold a case with no crossing.
+     - stability bench (CI): the core's loop gain is -0.39 to -0.36 at DC and never reaches unity.

@@ -15,30 +15,33 @@ The mixer is a double-balanced nfet_01v8 switching quad with a resistive current
  TEST,TSEL ─► test_ctrl ─► hold, selects ─► test_mux ─► TPAD
 ```
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined with estimated wire loads in `cells/madix.spice`. The benches are plain ngspice decks in `benches/`, and their measurements are the Python package `madix/`. The datasheet is `doc/datasheet.rst`, the review findings are in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined with estimated wire loads in `cells/madix.spice`. The quad with its tails, loads and coupling components (mixer_core) and the LO buffer's switching pair (lo_pair) are drawn by `layout/core.py` and simulated everywhere as extracted netlists, and the other blocks stay schematic. The benches are plain ngspice decks in `benches/`, and their measurements are the Python package `madix/`. The datasheet is `doc/datasheet.rst`, the review findings are in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/madix.toml` on the schematic with estimated wire loads (no block is drawn yet). The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner.
+Every figure below comes from the whole `.ci/run` at commit e8fcadb, which ran `signoff run` on signoff/core.toml and signoff/madix.toml. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted core" means mixer_core and lo_pair as extracted netlists (capacitance only, fingers merged) with the other blocks as schematics and estimated wire loads. signoff's values table marks these whole-circuit rows "schematic", while its notes list the five schematic blocks as simulated with no layout and its netlists folder holds the project's extracted netlists of the two drawn cells. The core configuration ended SIGNOFF PASS and the madix configuration SIGNOFF OPEN, because the rows of the model and the logic are not built yet. Neither run is a release: only SIGNOFF PASS on every configuration is signed off.
 
-| row | limit | figure | where | bench |
-|---|---|---|---|---|
-| function_tt (channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 6.21 dB | tt | channels |
-| function | at least 0 dB | 4.96 dB | ss_hot | channels |
-| gain (channel 2) | at least 0 dB | 5.13 dB | ss_hot | gain |
-| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 12.48 dB | ss_hot | match |
-| lo_if_isolation | at least 40 dB | 65.4 dB | tt, 16 samples | isolation |
-| supply_current | at most 20 mA | 13.53 mA | tt | current |
-| supply_rejection | at least 30 dB | 59.7 dB | tt, 16 samples | ripple |
-| test_prediction | at most 1.5 dB | 0.42 dB | tt | testmode |
-| startup (1 us and 100 us ramps) | at least 0 dB | 5.12 dB | ss_hot | startup |
-| noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 9.87 dB | ss_hot | noise |
-| gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 3.86 dB | ff_cold at 85 C, 1.62 V | gain |
-| return_loss_fast_hot_low | at least 10 dB | 13.13 dB | ff_cold at 85 C, 1.62 V | match |
-| test_prediction_held_out | at most 1.5 dB | 0.55 dB | ff_cold at 85 C, 1.62 V | testmode |
-| test_prediction_typical_temperatures | at most 1.5 dB | 0.33 dB | tt at 85 C | testmode |
-| iip3, iip2 (stretch), model_agreement | | not built | | model |
-| logic rows | | not built | | logic_tb, logic_flow |
+| row | limit | figure | where | source | bench |
+|---|---|---|---|---|---|
+| function_tt (channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 6.63 dB | tt | extracted core | channels |
+| function | at least 0 dB | 6.37 dB | ss_hot | extracted core | channels |
+| gain (channel 2) | at least 0 dB | 6.41 dB | ss_hot | extracted core | gain |
+| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 11.40 dB | ss_hot | extracted core | match |
+| core_return_loss (core configuration, drawn cells alone) | at least 10 dB | 11.34 dB | ss_hot | extracted core alone | core_match |
+| lo_if_isolation | at least 40 dB | 65.0 dB | tt, 16 samples | extracted core | isolation |
+| supply_current | at most 20 mA | 13.55 mA | tt | extracted core | current |
+| supply_rejection | at least 30 dB | 62.2 dB | tt, 16 samples | extracted core | ripple |
+| test_prediction | at most 1.5 dB | 0.16 dB | ss_hot | extracted core | testmode |
+| test_prediction_mismatch | at most 1.5 dB | 0.25 dB | tt, 16 samples | extracted core | testmode |
+| startup (1 us and 100 us ramps) | at least 0 dB | 6.40 dB | ss_hot | extracted core | startup |
+| stability (lowest phase margin of every loop) | at least 45 deg | 56.3 deg | ss_cold | extracted core | stability |
+| noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 11.05 dB | ss_hot | extracted core | noise |
+| gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 4.75 dB | ff_cold at 85 C, 1.62 V | extracted core | gain |
+| return_loss_fast_hot_low | at least 10 dB | 12.07 dB | ff_cold at 85 C, 1.62 V | extracted core | match |
+| test_prediction_held_out | at most 1.5 dB | 0.65 dB | ff_cold at 85 C, 1.62 V | extracted core | testmode |
+| test_prediction_typical_temperatures | at most 1.5 dB | 0.15 dB | tt at -40 C | extracted core | testmode |
+| iip3, iip2 (stretch), model_agreement | | not built | | model | model |
+| logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | not built | | | logic_tb, logic_flow |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -48,13 +51,13 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make gain` | the main job: channel-2 conversion gain of the whole circuit at the typical corner |
-| `make check` | the measurement tests, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make gain` | the main job: channel-2 conversion gain of the whole circuit at the typical corner, on the extracted core |
+| `make check` | the measurement tests, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
 
-`.ci/run` installs the Python packages that the measurements import (numpy and pytest) and calls `make check`. Other targets: `make corners BENCH=name` runs one bench at the four locked corners, `make split` runs the start-up split against one run at 5 ps throughout, `make crossings` runs the gain, match and testmode benches at passive corners against transistor corners (outside CI), and `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`.
+`.ci/run` installs the Python packages that the measurements and the layout script import (numpy, pytest and klayout) and calls `make check`. Other targets: `make layout` writes the GDS of the drawn cells into build/gds, `make extract` extracts them with Magic through `signoff extract` and merges each transistor's fingers into build/merged, `make corners BENCH=name` runs one bench at the four locked corners, `make split` runs the start-up split against one run at 5 ps throughout, `make crossings` runs every block's shortest bench at passive corners against transistor corners (outside CI), and `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`. `python3 layout/picture.py` draws the layout pictures in doc/plots from the GDS.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice 45 and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While the model, the logic and the drawn core are missing, the verdict is SIGNOFF OPEN, because the rows that wait for them stand in `signoff/pending`. Such a run is not signed off.
+The project needs the sign-off command `signoff`, ngspice 45, Magic, netgen, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While the model and the logic are missing, the verdict of the madix configuration is SIGNOFF OPEN, because the rows that wait for them stand in `signoff/pending`. Such a run is not signed off.
 
-A whole `signoff run signoff/madix.toml -j 8` took 990 s (16.5 minutes) on this machine's 8 cores, with the planted fault included. The benches print their own CPU time as `cpu_s`.
+The whole `.ci/run` at commit e8fcadb took 555 s (9.3 minutes) on this machine's 8 cores, with the planted faults included. The benches print their own CPU time as `cpu_s`.
