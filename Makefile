@@ -51,7 +51,6 @@ crossings:
 	cat build/crossings/*.txt | grep -E "^(row |[a-z_]+ [a-z_]+: )" | tee build/crossings/summary.txt; \
 	[ $$status = 0 ] || echo "a crossing run missed a row or did not run; see build/crossings/*.txt"; exit $$status
 
-# the drawn core cells, build/gds/mixer_core.gds and build/gds/lo_pair.gds
 # drawn core: gds from the layout script, then Magic's extraction with each transistor's fingers merged
 DRAWN = mixer_core lo_pair
 layout:

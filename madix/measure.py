@@ -44,18 +44,29 @@ def return_losses(time, source_p, pin_p, source_n, pin_n, tones_hz, start, stop,
     return losses
 
 
-def cpu_seconds(log):
-    """The analysis time that ngspice reports with 'rusage time', the last one in the log."""
+def analysis_times(log):
+    """Every analysis time that ngspice reports with 'rusage time' in the log, in order."""
     path = Path(log)
     if not path.is_file():
         raise MeasurementError(f"no simulator log {path}")
     found = re.findall(r"Total analysis time \(seconds\) = (\S+)", path.read_text(errors="replace"))
     if not found:
         raise MeasurementError(f"{path} holds no analysis time")
-    value = float(found[-1])
-    if not math.isfinite(value) or value <= 0:
-        raise MeasurementError(f"{path}: analysis time {found[-1]} is not a positive number")
-    return value
+    values = []
+    for text in found:
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: analysis time {text} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{path}: analysis time {text} is not a positive number")
+        values.append(value)
+    return values
+
+
+def cpu_seconds(log):
+    """The last analysis time in the log."""
+    return analysis_times(log)[-1]
 
 
 def differential(waves, positive, negative):

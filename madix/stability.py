@@ -1,9 +1,6 @@
 """Stability bench: the gain of every feedback loop of the whole circuit at its operating point, from a series
 voltage and a shunt current injection at one break (Tian's double injection)."""
 
-import math
-import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,8 +9,9 @@ import numpy
 
 from madix.errors import MeasurementError
 from madix.figures import emit, worst
+from madix.measure import analysis_times
 from madix.rawfile import read
-from madix.startup import simulate
+from madix.startup import signoff_paths, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = "dec 40 1k 10g"
@@ -258,20 +256,14 @@ def readings(folder, cut, placed, breaks=BREAKS):
 
 def analysis_seconds(log, runs):
     """The sum of the analysis times that ngspice reports, since every reset starts its count again."""
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
-    if len(found) != runs:
-        raise MeasurementError(f"{log} reports {len(found)} analysis times for {runs} runs")
-    values = [float(value) for value in found]
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise MeasurementError(f"{log} reports an analysis time that is not a positive number")
+    values = analysis_times(log)
+    if len(values) != runs:
+        raise MeasurementError(f"{log} reports {len(values)} analysis times for {runs} runs")
     return sum(values)
 
 
 def main():
-    try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        raise MeasurementError(f"{missing} is not set; the bench runs under signoff") from None
+    folder, header, netlist = signoff_paths()
     placed = instances((ROOT / "cells" / "madix.spice").read_text())
     for cut in BREAKS:
         if cut.cell not in placed:

@@ -67,11 +67,16 @@ def window(folder, common, label, state):
     return gain_window(folder / f"window_{label}.raw", plan.LO_HZ[2]), log
 
 
-def main():
+def signoff_paths():
+    """Run folder, model header and judged netlist that signoff hands a command bench."""
     try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as missing:
         raise MeasurementError(f"{missing} is not set; the bench runs under signoff") from None
+
+
+def main():
+    folder, header, netlist = signoff_paths()
     common = COMMON.format(header=header, netlist=netlist, root=ROOT, flo=plan.LO_HZ[2])
     gains, seconds = {}, 0.0
     for label, ramp_s in RAMPS_S.items():
