@@ -286,7 +286,7 @@ Drawn core
 
 mixer_core measures 194 by 96.4 um and lo_pair 26.4 by 13.7 um. The quad is one row of 48 fingers of 4 um in the order m1 m2 m3 m4 six times and then mirrored, so the four devices share one centroid, with two dummy fingers on vss at each end. The 24 tail units and the 20 load units are interleaved arrays of the two sides (ABBA) with a dummy unit on vss at each end. The RF coupling capacitors are two blocks of four 32 um MIMs mirrored about the quad's axis, with each bottom plate (met3) on the RF pin side. Every tap ring is tied to vss by metal. lo_pair holds the two 40 um devices in 2 um fingers interleaved in pairs (ABBA) with dummies, and the two 150 ohm loads.
 
-Both cells are clean in Magic's DRC and the kit's KLayout deck and match their schematics in netgen (``signoff run signoff/core.toml``). Magic's extraction puts 21 fF from each source node to VSS, 10.4 fF between the two source nodes, about 9 fF from each source node to each core IF node and 66 fF from each RF pin to VSS. The whole-circuit benches take that extraction with the fingers of each transistor merged (``make extract``), which runs in the time of the schematic and gives the same gain within 0.001 dB at tt.
+Both cells are clean in Magic's DRC and the kit's KLayout deck and match their schematics in netgen (``signoff run signoff/core.toml``). Magic's extraction (``signoff extract signoff/core.toml mixer_core`` at commit a4350b7) puts 21 fF from each source node to VSS, 10.4 fF between the two source nodes, about 9 fF from each source node to each core IF node and 66 fF from each RF pin to VSS. The whole-circuit benches take that extraction with the fingers of each transistor merged (``make extract``). At commit dced5e4 the merged netlist ran a gain bench at tt in 29 s of CPU against 64 s for Magic's own, and the two gains agreed within 0.001 dB.
 
 .. image:: plots/lo_pair_layout.png
 

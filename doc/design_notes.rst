@@ -45,7 +45,7 @@ With nfet_01v8 followers of 100/0.15 um the IF outputs sat at 0.42 V at tt and 0
 
 Run time of the extracted core
 ------------------------------
-Magic extracts every gate finger as its own transistor, so the quad became 48 instances and the pair 40. A channel-2 gain run at tt then took 64 s of CPU against 27 s on the schematic, which by estimate would have put the whole sign-off run past 30 minutes. ``layout/merge_fingers.py`` now writes the project's extracted netlist from Magic's, with each transistor's fingers merged into one instance (w and the junction areas summed, nf the finger count) and every capacitor kept. The same run then takes 29 s, and its gain agrees with Magic's own netlist within 0.001 dB (6.636 against 6.637 dB).
+Magic extracts every gate finger as its own transistor, so the quad became 48 instances and the pair 40. A channel-2 gain run at tt (gain bench, commit dced5e4) then took 64 s of CPU against 27 s on the schematic, which by estimate would have put the whole sign-off run past 30 minutes. ``layout/merge_fingers.py`` now writes the project's extracted netlist from Magic's, with each transistor's fingers merged into one instance (w and the junction areas summed, nf the finger count) and every capacitor kept. The same run then takes 29 s, and its gain agrees with Magic's own netlist within 0.001 dB (6.636 against 6.637 dB).
 
 Stability bench
 ---------------
