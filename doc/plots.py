@@ -4,15 +4,18 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from madix import plan
+from madix import model, plan
+from madix.figures import db20
 from madix.measure import conversion_gains, differential, return_losses
 from madix.rawfile import read
+from madix.spectrum import phasors
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
@@ -53,12 +56,54 @@ def match_curves(run, out):
     figure.savefig(out / "return_loss.png")
 
 
+def if_products(waves, start, stop):
+    """Differential if amplitudes of the lower fundamental and its third-order product, in dBV."""
+    low, high = (tone - model.LO_HZ for tone in model.TONES_HZ)
+    output = differential(waves, "v(ifp)", "v(ifn)")
+    fundamental, third = phasors(waves["time"], output, [low, 2 * low - high], start, stop)
+    return db20(abs(fundamental)), db20(abs(third))
+
+
+def two_tone_curves(run, out, corners=("tt", "ss_cold")):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    levels = numpy.linspace(-40, 10, 51)
+    for index, corner in enumerate(corners):
+        folder = run / "spec" / "model" / corner
+        color = f"C{index}"
+
+        # model, two equal tones, extended at slopes 1 and 3 to the intercept
+        start, stop = plan.SETTLE_S, plan.SETTLE_S + model.TWO_TONE_WINDOW_S
+        fundamental, third = if_products(read(folder / "model_two_tone.raw"), start, stop)
+        level = model.MODEL_TWO_TONE_DBM
+        intercept = level + (fundamental - third) / 2
+        axes.plot(levels, fundamental + (levels - level), color=color, label=f"{corner} model, IIP3 {intercept:.1f} dBm")
+        axes.plot(levels, third + 3 * (levels - level), color=color, linestyle="--")
+        axes.plot([intercept], [fundamental + intercept - level], marker="o", color=color, markersize=4)
+
+        # transistors, the single-tone compression sweep and the two-tone run
+        waves = read(folder / "compression.raw")
+        output = differential(waves, "v(ifp)", "v(ifn)")
+        swept = [db20(abs(phasors(waves["time"], output, [model.TONES_HZ[0] - model.LO_HZ], start, stop)[0]))
+                 for start, stop in model.compression_windows()]
+        axes.plot(model.COMPRESSION_DBM, swept, linestyle="none", marker="s", markersize=3, color=color)
+        fundamental, third = if_products(read(folder / "two_tone.raw"), plan.SETTLE_S, plan.SETTLE_S + model.TWO_TONE_WINDOW_S)
+        axes.plot([model.TWO_TONE_DBM] * 2, [fundamental, third], linestyle="none", marker="x", markersize=5, color=color)
+    axes.set_xlabel("input power per tone, available (dBm)")
+    axes.set_ylabel("IF output per tone (dBV peak)")
+    axes.set_ylim(-120, 20)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right", title="lines model, squares and crosses transistors", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "two_tone.png")
+
+
 def main(arguments):
     run = Path(arguments[0] if arguments else "build/signoff/madix")
     out = Path(__file__).resolve().parent / "plots"
     out.mkdir(exist_ok=True)
     gain_curves(run, out)
     match_curves(run, out)
+    two_tone_curves(run, out)
 
 
 if __name__ == "__main__":

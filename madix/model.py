@@ -1,0 +1,455 @@
+"""Model bench: the whole circuit on transistors at the run's corner and sample, the Verilog-A model's parameters
+fitted to it, and the model alone with two equal tones for its intercepts."""
+
+import math
+import os
+import sys
+
+import numpy
+
+from madix import plan
+from madix.errors import MeasurementError
+from madix.figures import db20, emit, finite, worst
+from madix.measure import analysis_times, conversion_gains
+from madix.rawfile import read
+from madix.spectrum import phasor, phasors
+from madix.startup import ROOT, signoff_paths, simulate
+
+LO_HZ = plan.LO_HZ[2]
+LO_AMPLITUDE_V = 0.447
+TONES_HZ = (4.06e9, 4.08e9)
+SUPPLY_TONE_HZ = 8e6
+SUPPLY_TONE_V = 0.01
+SMALL_TONE_V = 4e-3
+
+# compression sweep: one tone at 4,060 MHz, stepped every 60 ns after 100 ns of settling, read over the last 50 ns
+# of each step, which holds whole periods of the lo, the tone and the 100 MHz if
+COMPRESSION_DBM = (-30.0, -25.0, -21.0, -18.0, -15.0)
+STEP_S = 60e-9
+STEP_SETTLE_S = 10e-9
+STEP_WINDOW_S = 50e-9
+EDGE_S = 2e-9
+
+TWO_TONE_DBM = -20.0
+TWO_TONE_WINDOW_S = 100e-9
+MODEL_TWO_TONE_DBM = -30.0
+
+# smoothness of the lo switching function: 0.115 V gives the 0.10 dB that the transistors' channel-2 gain rises
+# from -3 to +3 dBm of lo at tt (make lo_power)
+SWITCH_V = 0.115
+
+STAGES = ("input", "core", "follower")
+
+# products further below the fundamentals than this are rounding, not circuit
+NUMERICAL_FLOOR = 1e-9
+
+TRANSISTOR_DECK = """* model bench, transistor runs
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/madix.spice"
+.include "{root}/benches/common/pins.spice"
+.param flo={lo_hz} alo={lo_v} tdlo=0 testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
+.param small=1 comp=0 pair=0
+
+vdd vdd 0 dc {{vdd}} sin({{vdd}} {{small*{supply_v}}} {supply_hz})
+
+{sources}
+
+.control
+set filetype=binary
+op
+let sink_vdsat_v = @m.xdut.xif.xskp.msky130_fd_pr__nfet_01v8[vdsat]
+print sink_vdsat_v
+save {saved}
+tran 5p {small_stop} 0 5p
+rusage time
+write small.raw {saved}
+alterparam small=0
+alterparam comp=1
+reset
+tran 5p {compression_stop} 0 5p
+rusage time
+write compression.raw {saved}
+alterparam comp=0
+alterparam pair=1
+reset
+tran 5p {two_tone_stop} 0 5p
+write two_tone.raw {saved}
+rusage time
+.endc
+.end
+"""
+
+MODEL_DECK = """* model bench, the verilog-a model alone
+.param flo={lo_hz} alo={lo_v}
+vlop slop 0 dc 0 sin(0 {{alo}} {{flo}} 0 0 0)
+vlon slon 0 dc 0 sin(0 {{alo}} {{flo}} 0 0 180)
+rlop slop lop 50
+rlon slon lon 50
+vdd vdd 0 {vdd}
+
+{sources}
+
+cif ifp ifn 2p
+rif ifp ifn 10k
+nmix rfp rfn lop lon ifp ifn vdd 0 mixer
+.model mixer madix {parameters}
+
+.control
+set filetype=binary
+save v(ifp) v(ifn) v(rfp) v(rfn) v(srfp) v(srfn)
+tran 5p {small_stop} 0 5p
+write model_small.raw v(ifp) v(ifn) v(rfp) v(rfn)
+alterparam small=0
+alterparam pair=1
+reset
+tran 5p {two_tone_stop} 0 5p
+write model_two_tone.raw v(ifp) v(ifn) v(rfp) v(rfn) v(srfp) v(srfn)
+rusage time
+.endc
+.end
+"""
+
+SAVED = ("v(ifp) v(ifn) v(rfp) v(rfn) v(srfp) v(srfn) v(lop) v(lon) v(slop) v(slon) v(vdd) "
+         "v(xdut.sa) v(xdut.sb) v(xdut.ifc_p) v(xdut.ifc_n)")
+
+
+def side_amplitude(dbm):
+    """Sine amplitude of each 50 ohm side for a power available from the 100 ohm differential source."""
+    return math.sqrt(8 * plan.REFERENCE_OHM * 1e-3 * 10 ** (dbm / 10)) / 2
+
+
+def available_dbm(side_volts):
+    return 10 * math.log10((2 * side_volts) ** 2 / (8 * plan.REFERENCE_OHM) / 1e-3)
+
+
+def compression_windows():
+    starts = [plan.SETTLE_S + STEP_S * index + STEP_SETTLE_S for index in range(len(COMPRESSION_DBM))]
+    return [(start, start + STEP_WINDOW_S) for start in starts]
+
+
+def compression_envelope():
+    """pwl pairs of the compression tone's amplitude, stepping at the start of each level."""
+    points = [(0.0, side_amplitude(COMPRESSION_DBM[0]))]
+    for index, dbm in enumerate(COMPRESSION_DBM[1:], start=1):
+        edge = plan.SETTLE_S + STEP_S * index
+        points.append((edge, points[-1][1]))
+        points.append((edge + EDGE_S, side_amplitude(dbm)))
+    points.append((1.0, points[-1][1]))
+    return ", ".join(f"{time:.6g}, {value:.6g}" for time, value in points)
+
+
+def rf_sources():
+    """Each rf side: the five gain tones, the two equal tones and the stepped compression tone in series behind 50 ohm."""
+    lines = []
+    for side, sign, phase in (("p", "", 0), ("n", "-", 180)):
+        node = "0"
+        for index, tone in enumerate(plan.IF_TONES_HZ, start=1):
+            lines.append(f"vrf{side}{index} srf{side}{index} {node} dc 0 sin(0 {{small*{SMALL_TONE_V}}} {{flo+{tone:g}}} 0 0 "
+                         f"{(72 * (index - 1) + phase) % 360})")
+            node = f"srf{side}{index}"
+        for index, tone in enumerate(TONES_HZ, start=1):
+            lines.append(f"vpair{side}{index} spair{side}{index} {node} dc 0 sin(0 {{pair*{side_amplitude(TWO_TONE_DBM):.6g}}} "
+                         f"{tone:g} 0 0 {phase})")
+            node = f"spair{side}{index}"
+        lines.append(f"bcomp{side} srf{side} {node} v = {sign}{{comp}} * pwl(time, {compression_envelope()}) "
+                     f"* sin(2*pi*{TONES_HZ[0]:g}*time)")
+        lines.append(f"rrf{side} srf{side} rf{side} 50")
+    return "\n".join(lines)
+
+
+def model_sources(two_tone_dbm):
+    lines = [".param small=1 pair=0"]
+    for side, phase in (("p", 0), ("n", 180)):
+        node = "0"
+        for index, tone in enumerate(plan.IF_TONES_HZ, start=1):
+            lines.append(f"vrf{side}{index} srf{side}{index} {node} dc 0 sin(0 {{small*{SMALL_TONE_V}}} {{flo+{tone:g}}} 0 0 "
+                         f"{(72 * (index - 1) + phase) % 360})")
+            node = f"srf{side}{index}"
+        for index, tone in enumerate(TONES_HZ, start=1):
+            name = f"srf{side}" if index == len(TONES_HZ) else f"spair{side}{index}"
+            lines.append(f"vpair{side}{index} {name} {node} dc 0 sin(0 {{pair*{side_amplitude(two_tone_dbm):.6g}}} "
+                         f"{tone:g} 0 0 {phase})")
+            node = name
+        lines.append(f"rrf{side} srf{side} rf{side} 50")
+    return "\n".join(lines)
+
+
+def switching_fundamental(lo_volts, switch_volts, points=4096):
+    """Fundamental cosine coefficient of tanh(lo cos(theta) / switch): 4/pi for a hard switch, lo/switch when small."""
+    lo_volts = finite(lo_volts, "lo amplitude")
+    switch_volts = finite(switch_volts, "switch voltage")
+    if lo_volts <= 0 or switch_volts <= 0:
+        raise MeasurementError("the switching function needs a positive lo amplitude and switch voltage")
+    theta = 2 * math.pi * (numpy.arange(points) + 0.5) / points
+    return float(2 * numpy.mean(numpy.tanh(lo_volts * numpy.cos(theta) / switch_volts) * numpy.cos(theta)))
+
+
+def fit_pole(gains_hz):
+    """(zero-frequency gain, pole in Hz) from linear gains at if tones, through 1/G^2 = (1 + (f/fp)^2)/G0^2.
+    A gain that does not fall with frequency gives no pole, returned as infinity."""
+    if len(gains_hz) < 2:
+        raise MeasurementError("a pole needs gains at two tones at least")
+    tones = numpy.array([finite(tone, "tone") for tone in gains_hz])
+    gains = numpy.array([finite(gain, "gain") for gain in gains_hz.values()])
+    if numpy.any(gains <= 0):
+        raise MeasurementError("a linear gain is not positive")
+    slope, intercept = numpy.polyfit(tones ** 2, 1 / gains ** 2, 1)
+    if intercept <= 0:
+        raise MeasurementError("the gains do not fit one pole")
+    if slope <= 0:
+        return float(numpy.mean(gains)), math.inf
+    return float(1 / math.sqrt(intercept)), float(math.sqrt(intercept / slope))
+
+
+def fit_cubic(levels):
+    """(small-signal gain, a3/a1) from [(pin amplitude, linear gain)], through G = G0 (1 + 3/4 (a3/a1) A^2)."""
+    if len(levels) < 3:
+        raise MeasurementError("a cubic fit needs three levels at least")
+    amplitudes = numpy.array([finite(amplitude, "amplitude") for amplitude, _ in levels])
+    gains = numpy.array([finite(gain, "gain") for _, gain in levels])
+    if numpy.any(amplitudes <= 0) or numpy.any(gains <= 0):
+        raise MeasurementError("a level or gain is not positive")
+    slope, intercept = numpy.polyfit(amplitudes ** 2, gains, 1)
+    if intercept <= 0:
+        raise MeasurementError("the compression sweep gives no small-signal gain")
+    return float(intercept), float(slope / (0.75 * intercept))
+
+
+def input_admittance(time, waves, tones_hz, start, stop):
+    """Mean admittance of each rf pin to ground, from the two 50 ohm source voltages and the pin voltages."""
+    sp, vp, sn, vn = (phasors(time, vector(waves, name), tones_hz, start, stop) for name in ("v(srfp)", "v(rfp)", "v(srfn)", "v(rfn)"))
+    admittances = []
+    for index in range(len(tones_hz)):
+        current = ((sp[index] - vp[index]) - (sn[index] - vn[index])) / plan.REFERENCE_OHM
+        voltage = vp[index] - vn[index]
+        if abs(voltage) == 0:
+            raise MeasurementError(f"no rf voltage at the pins at {tones_hz[index]:g} Hz")
+        admittances.append(2 * current / voltage)
+    return admittances
+
+
+def vector(waves, name):
+    try:
+        return numpy.asarray(waves[name])
+    except KeyError:
+        raise MeasurementError(f"the run saved no {name}") from None
+
+
+def difference(waves, positive, negative):
+    return vector(waves, positive) - vector(waves, negative)
+
+
+def small_signal(waves):
+    """Gain, pole, input, lo and supply terms from the run with five small tones, the lo and a supply tone."""
+    time = vector(waves, "time")
+    start, stop = plan.SETTLE_S, plan.SETTLE_S + plan.WINDOW_S
+    rf, output = difference(waves, "v(rfp)", "v(rfn)"), difference(waves, "v(ifp)", "v(ifn)")
+    gains_db = conversion_gains(time, rf, output, LO_HZ, plan.IF_TONES_HZ, start, stop)
+
+    tones = [LO_HZ + tone for tone in plan.IF_TONES_HZ]
+    admittances = input_admittance(time, waves, tones, start, stop)
+    conductance = numpy.mean([admittance.real for admittance in admittances])
+    capacitance = numpy.mean([admittance.imag / (2 * math.pi * tone) for admittance, tone in zip(admittances, tones)])
+    if conductance <= 0:
+        raise MeasurementError("the rf input shows no positive conductance")
+
+    pins = phasor(time, difference(waves, "v(lop)", "v(lon)"), LO_HZ, start, stop)
+    sources = phasor(time, difference(waves, "v(slop)", "v(slon)"), LO_HZ, start, stop)
+    ratio = abs(pins) / abs(sources)
+    if not 0 < ratio < 1:
+        raise MeasurementError(f"lo pin voltage is {ratio:g} of the open-circuit source, not between 0 and 1")
+    leak = phasor(time, output, LO_HZ, start, stop)
+    supply = phasor(time, vector(waves, "v(vdd)"), SUPPLY_TONE_HZ, start, stop)
+    coupled = phasor(time, output, SUPPLY_TONE_HZ, start, stop)
+    if abs(supply) == 0:
+        raise MeasurementError("no supply tone on vdd")
+    common = (vector(waves, "v(ifp)") + vector(waves, "v(ifn)")) / 2
+    inside = (time >= start) & (time <= stop)
+
+    return {
+        "gains_db": gains_db,
+        "rin": 1 / conductance,
+        "cin": max(float(capacitance), 0.0),
+        "lo_pin_v": abs(pins),
+        "rlo": 50 * ratio / (1 - ratio),
+        "klo": abs(leak) / abs(pins),
+        "ksup": abs(coupled) / abs(supply),
+        "vcm": float(numpy.mean(common[inside])),
+    }
+
+
+def stage_gains(waves, start, stop):
+    """Linear gain of the input (pins to source nodes), the core (source nodes to load nodes) and the follower."""
+    time = vector(waves, "time")
+    tone, intermediate = TONES_HZ[0], TONES_HZ[0] - LO_HZ
+    pin = abs(phasor(time, difference(waves, "v(rfp)", "v(rfn)"), tone, start, stop))
+    source = abs(phasor(time, difference(waves, "v(xdut.sa)", "v(xdut.sb)"), tone, start, stop))
+    load = abs(phasor(time, difference(waves, "v(xdut.ifc_p)", "v(xdut.ifc_n)"), intermediate, start, stop))
+    output = abs(phasor(time, difference(waves, "v(ifp)", "v(ifn)"), intermediate, start, stop))
+    if min(pin, source, load) == 0:
+        raise MeasurementError("the compression tone is missing at a stage")
+    return pin, {"input": source / pin, "core": load / source, "follower": output / load}, output
+
+
+def limiting_stage(stages_db):
+    """The stage that has compressed most, as (number from 1, name)."""
+    unknown = set(stages_db) - set(STAGES)
+    if unknown or len(stages_db) != len(STAGES):
+        raise MeasurementError(f"stages {sorted(stages_db)} are not {list(STAGES)}")
+    name = worst(stages_db)[0]
+    return 1 + STAGES.index(name), name
+
+
+def compression(waves, sink_vdsat):
+    """Gain at each level, the cubic fit, and each stage's compression at the top level."""
+    time = vector(waves, "time")
+    levels, stages = [], []
+    for start, stop in compression_windows():
+        pin, gains, output = stage_gains(waves, start, stop)
+        levels.append((pin, output / pin))
+        stages.append(gains)
+    small, cubic = fit_cubic(levels)
+
+    top_start, top_stop = compression_windows()[-1]
+    inside = (time >= top_start) & (time <= top_stop)
+    switch_vds = min(
+        numpy.min(vector(waves, drain)[inside] - vector(waves, source)[inside])
+        for drain in ("v(xdut.ifc_p)", "v(xdut.ifc_n)") for source in ("v(xdut.sa)", "v(xdut.sb)"))
+    output_low = min(numpy.min(vector(waves, node)[inside]) for node in ("v(ifp)", "v(ifn)"))
+    return {
+        "small": small,
+        "cubic": cubic,
+        "top_pin_v": levels[-1][0],
+        "top_output_v": levels[-1][0] * levels[-1][1],
+        "top_db": db20(levels[-1][1] / small),
+        "stages_db": {stage: db20(stages[-1][stage] / stages[0][stage]) for stage in STAGES},
+        "switch_vds_min_v": float(switch_vds),
+        "sink_margin_v": float(output_low - sink_vdsat),
+    }
+
+
+def two_tone(waves, dbm):
+    """Fundamentals, third-order and second-order products at the if, and the intercepts they give at this level."""
+    time = vector(waves, "time")
+    start, stop = plan.SETTLE_S, plan.SETTLE_S + TWO_TONE_WINDOW_S
+    output = difference(waves, "v(ifp)", "v(ifn)")
+    low, high = (tone - LO_HZ for tone in TONES_HZ)
+    spacing = high - low
+    found = [abs(value) for value in phasors(time, output, [low, high, low - spacing, high + spacing, spacing], start, stop)]
+    fundamental = min(found[0], found[1])
+    third, second = max(found[2], found[3]), found[4]
+    if min(third, second) < NUMERICAL_FLOOR * fundamental:
+        raise MeasurementError("a two-tone product is below the simulator's numerical floor")
+    pins = [abs(value) for value in phasors(time, difference(waves, "v(rfp)", "v(rfn)"), list(TONES_HZ), start, stop)]
+    return {
+        "pins_v": pins,
+        "second_v": second,
+        "iip3_dbm": dbm + db20(fundamental / third) / 2,
+        "iip2_dbm": dbm + db20(fundamental / second),
+    }
+
+
+def fit(small, cubic, pair):
+    """Model parameters from the three transistor runs."""
+    gains = {tone: 10 ** (gain / 20) for tone, gain in small["gains_db"].items()}
+    direct, pole = fit_pole(gains)
+    switching = switching_fundamental(small["lo_pin_v"], SWITCH_V)
+    a1 = 2 * direct / switching
+    response = 1 if math.isinf(pole) else 1 / math.sqrt(1 + ((TONES_HZ[1] - TONES_HZ[0]) / pole) ** 2)
+    a2 = pair["second_v"] / (pair["pins_v"][0] * pair["pins_v"][1] * response)
+    return {
+        "rin": small["rin"], "cin": small["cin"], "rlo": small["rlo"],
+        "a1": a1, "a2": a2, "a3": cubic["cubic"] * a1, "vsw": SWITCH_V,
+        "fpole": min(pole, 1e12), "vcm": small["vcm"], "klo": small["klo"], "ksup": small["ksup"],
+    }
+
+
+def transistor_runs(folder, header, netlist, vdd):
+    text = TRANSISTOR_DECK.format(
+        header=header, netlist=netlist, root=ROOT, lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, supply_v=SUPPLY_TONE_V,
+        supply_hz=SUPPLY_TONE_HZ, sources=rf_sources(), saved=SAVED,
+        small_stop=f"{plan.SETTLE_S + plan.WINDOW_S:g}", compression_stop=f"{compression_windows()[-1][1]:g}",
+        two_tone_stop=f"{plan.SETTLE_S + TWO_TONE_WINDOW_S:g}")
+    log = simulate(folder, "transistors", text)
+    found = [line for line in log.read_text(errors="replace").splitlines() if line.strip().startswith("sink_vdsat_v")]
+    try:
+        sink_vdsat = float(found[-1].split("=")[1])
+    except (IndexError, ValueError):
+        raise MeasurementError(f"{log} holds no sink_vdsat_v") from None
+    return log, finite(sink_vdsat, "sink_vdsat_v")
+
+
+def model_run(folder, parameters, vdd):
+    text = MODEL_DECK.format(
+        lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, vdd=vdd, sources=model_sources(MODEL_TWO_TONE_DBM),
+        parameters=" ".join(f"{name}={value:.9g}" for name, value in parameters.items()),
+        small_stop=f"{plan.SETTLE_S + plan.WINDOW_S:g}", two_tone_stop=f"{plan.SETTLE_S + TWO_TONE_WINDOW_S:g}")
+    return simulate(folder, "model", text)
+
+
+def main():
+    folder, header, netlist = signoff_paths()
+    try:
+        vdd = finite(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    except KeyError:
+        raise MeasurementError("SIGNOFF_VDD is not set; the bench runs under signoff") from None
+
+    log, sink_vdsat = transistor_runs(folder, header, netlist, vdd)
+    seconds = sum(analysis_times(log))
+    small = small_signal(read(folder / "small.raw"))
+    cubic = compression(read(folder / "compression.raw"), sink_vdsat)
+    pair = two_tone(read(folder / "two_tone.raw"), TWO_TONE_DBM)
+    parameters = fit(small, cubic, pair)
+
+    log = model_run(folder, parameters, vdd)
+    model_small = read(folder / "model_small.raw")
+    gains = conversion_gains(vector(model_small, "time"), difference(model_small, "v(rfp)", "v(rfn)"),
+                             difference(model_small, "v(ifp)", "v(ifn)"), LO_HZ, plan.IF_TONES_HZ,
+                             plan.SETTLE_S, plan.SETTLE_S + plan.WINDOW_S)
+    model_gain = worst({f"{tone:g}": gain for tone, gain in gains.items()})[1]
+    transistor_gain = worst({f"{tone:g}": gain for tone, gain in small["gains_db"].items()})[1]
+    intercepts = two_tone(read(folder / "model_two_tone.raw"), MODEL_TWO_TONE_DBM)
+
+    # figures of the model
+    emit("iip3_dbm", intercepts["iip3_dbm"])
+    emit("iip2_dbm", intercepts["iip2_dbm"])
+    emit("cg_model_db", model_gain)
+    emit("cg_error_db", abs(model_gain - transistor_gain))
+
+    # transistor runs
+    emit("cg_transistor_db", transistor_gain)
+    emit("iip3_transistor_dbm", pair["iip3_dbm"])
+    emit("iip2_transistor_dbm", pair["iip2_dbm"])
+    emit("compression_top_dbm", COMPRESSION_DBM[-1])
+    emit("compression_top_db", cubic["top_db"])
+    emit("compression_top_if_v", cubic["top_output_v"])
+    for stage in STAGES:
+        emit(f"compression_{stage}_db", cubic["stages_db"][stage])
+    number, name = limiting_stage(cubic["stages_db"])
+    emit("limit_stage", number)
+    print(f"the {name} stage compresses most at {COMPRESSION_DBM[-1]:g} dBm", file=sys.stderr)
+    emit("switch_vds_min_v", cubic["switch_vds_min_v"])
+    emit("sink_margin_v", cubic["sink_margin_v"])
+
+    # fitted parameters
+    emit("a1", parameters["a1"])
+    emit("a2_per_v", parameters["a2"])
+    emit("a3_per_v2", parameters["a3"])
+    emit("rin_ohm", parameters["rin"])
+    emit("cin_ff", parameters["cin"] * 1e15)
+    emit("fpole_mhz", parameters["fpole"] / 1e6)
+    emit("lo_pin_v", small["lo_pin_v"])
+    emit("lo_if_db", -db20(parameters["klo"]))
+    emit("supply_coupling_db", db20(parameters["ksup"]))
+    emit("transistor_tran_ns", 1e9 * (plan.SETTLE_S + plan.WINDOW_S + compression_windows()[-1][1] + plan.SETTLE_S
+                                      + TWO_TONE_WINDOW_S))
+    emit("cpu_s", seconds + sum(analysis_times(log)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
