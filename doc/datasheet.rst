@@ -3,7 +3,7 @@ Madix datasheet
 
 Madix is the I-path down-conversion mixer of a direct-conversion MB-OFDM UWB receiver on SKY130. It converts the LNA's differential output in Mode 1 channels 1 to 3 (3,432, 3,960 and 4,488 MHz) to baseband from 20 to 264 MHz. A double-balanced nfet_01v8 quad switches the RF current that its res_high_po tail resistors and MIM coupling capacitors deliver to its source nodes, so the input is matched to 50 ohm a side without a network or a transconductor. The technique follows "A Wideband Down-Converter for the Ultra-Wideband System" (Kim et al.), Section II.
 
-The quad with its tails, loads and coupling components (mixer_core) and the LO buffer's switching pair with its loads (lo_pair) are drawn and extracted. Every figure of the whole circuit is simulated with these two cells as extracted netlists (capacitance only, each transistor's fingers merged) and the other blocks as schematics with estimated wire loads. The Verilog-A model is not written yet, so no figure comes from the model.
+The quad with its tails, loads and coupling components (mixer_core) and the LO buffer's switching pair with its loads (lo_pair) are drawn and extracted. Every transistor-level figure of the whole circuit is simulated with these two cells as extracted netlists (capacitance only, each transistor's fingers merged) and the other blocks as schematics with estimated wire loads, and is marked "extracted core" below. IIP3 and IIP2 come from the Verilog-A model (``model/madix.va``), whose parameters are fitted at each corner and sample to transistor runs of that same whole circuit, and are marked "model". The test controller is the routed netlist of the stock OpenROAD flow in the kit's standard cells.
 
 Pins
 ----
@@ -44,7 +44,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-Every value in this section comes from the whole ``.ci/run`` at commit e8fcadb (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
+Every value in this section comes from the whole ``.ci/run`` at commit 124740f (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +105,27 @@ Every value in this section comes from the whole ``.ci/run`` at commit e8fcadb (
      - 0.16
      - 0.03
      - testmode
+   * - IIP3, tones at 4,060 and 4,080 MHz, LO at 3,960 MHz, per-tone available power (dBm), model
+     - at least -10
+     - 5.27
+     - 3.40
+     - 3.49
+     - 5.65
+     - model
+   * - Model less transistors, channel-2 conversion gain (dB), model
+     - at most 1
+     - 0.009
+     - 0.010
+     - 0.010
+     - 0.014
+     - model
+   * - IIP2 without mismatch (dBm), model
+     - (judged under mismatch)
+     - 55.1
+     - 54.7
+     - 54.3
+     - 56.3
+     - model
    * - DSB noise figure, estimate from .noise with the switches frozen (dB)
      - at most 20 (stretch)
      - 9.32
@@ -173,18 +194,24 @@ At the typical corner only:
      - at most 1.5
      - 0.25
      - testmode
+   * - IIP2, worst of 16 mismatch samples (dBm), model
+     - at least 30 (stretch)
+     - 49.1
+     - model
    * - LO voltage at the pins (V peak differential)
      -
      - 0.881
      - isolation
 
-The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.75 dB, the return loss 12.07 dB and the test-mode prediction error 0.65 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.15 dB. IIP3, IIP2 and the model's agreement with the transistors wait for the Verilog-A model.
+The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.75 dB, the return loss 12.07 dB and the test-mode prediction error 0.65 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.15 dB.
 
 .. image:: plots/conversion_gain.png
 
 .. image:: plots/return_loss.png
 
-The plots are drawn by ``doc/plots.py`` from the same run's madix configuration (``python3 doc/plots.py build/signoff/madix``, which needs matplotlib).
+.. image:: plots/two_tone.png
+
+The two-tone plot shows the model's IF output per tone against the input power per tone at tt and ss_cold, from its run at -30 dBm extended at slopes one and three to the intercept. The squares are the transistors' single-tone compression sweep and the crosses their own two-tone run at -20 dBm (fundamental and third-order product). The plots are drawn by ``doc/plots.py`` from the same run's madix configuration (``python3 doc/plots.py build/signoff/madix``, which needs matplotlib).
 
 Crossings
 ---------
@@ -333,6 +360,134 @@ The conversion gain goes as (2/pi)(gm + gmb) R_L times the losses after the core
 
 No constant is adjusted per part. The constants are fitted by ``python3 -m madix.fit_testmode`` over ten transistor-level points on the extracted core: the four corners, each also at the other end of the supply range, and two corners with the passives against the transistors. The fitted points lie within 0.31 dB of the simulated gain, and six points left out of the fit within 0.65 dB (``python3 -m madix.fit_testmode --check``, at commit 9895337).
 
+Model
+-----
+
+``model/madix.va`` is a continuous-time Verilog-A model for system simulation, compiled by OpenVAF (``make model``). With x the differential voltage at the RF pins and v_LO that at the LO pins, it computes
+
+::
+
+   s = tanh(v_LO / v_sw)
+   y = s (a1 x + a3 x^3) + a2 x^2
+   v_IF = y / (1 + j f / f_pole) + k_LO v_LO + k_sup (VDD - 1.8 V)
+
+with each RF pin loaded by r_in in parallel with c_in, each LO pin by r_LO, and the IF pins driven about the common mode v_cm. The quadratic term reaches the IF without the LO, and v_sw = 0.115 V sets the switching function so that the gain rises by 0.10 dB from -3 to +3 dBm of LO, as the transistors' does at tt (``make lo_power``).
+
+The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit 124740f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - a1
+     - 3.447
+     - 3.712
+     - 3.377
+     - 3.675
+   * - a3 (1/V^2)
+     - -6.67
+     - -10.34
+     - -8.40
+     - -7.98
+   * - a2 (1/V)
+     - 0.0085
+     - 0.0081
+     - 0.0074
+     - 0.0086
+   * - r_in (ohm), c_in (fF)
+     - 54.3, 317
+     - 58.1, 307
+     - 62.6, 301
+     - 44.0, 373
+   * - f_pole (MHz)
+     - 1589
+     - 1381
+     - 1278
+     - 2070
+   * - LO-to-IF isolation, 1/k_LO (dB)
+     - 72.0
+     - 72.8
+     - 74.5
+     - 69.3
+   * - Supply coupling k_sup (dB)
+     - -79.7
+     - -85.4
+     - -78.1
+     - -77.0
+   * - Transistors' own two-tone intercept at -20 dBm (dBm)
+     - 6.36
+     - 4.56
+     - 4.70
+     - 6.22
+
+The model's IIP3 is 1.1 to 1.3 dB below the transistors' own two-tone intercept at every corner, because the fifth and higher orders add to the single-tone compression that a3 is fitted to.
+
+Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF output is 0.17 to 0.19 V peak differential and the gain has compressed by 0.08 to 0.13 dB. At that level the stage from the source nodes to the load nodes (the switches into their loads) compresses most at every corner, by 0.07 to 0.11 dB, against at most 0.02 dB in the followers and nothing measurable at the input. The headroom that ends first is the follower sinks' at ss_hot, the worst corner, where the IF output's trough is only 11 mV above the sinks' vdsat at -15 dBm (against 0.23 V at tt), while the switches keep at least 0.33 V of drain-source voltage. The sweep stops there for that reason, so it stays below the output limit at every corner.
+
+Test controller
+---------------
+
+``rtl/test_ctrl.sv`` decodes TEST and TSEL. Every select is gated by TEST, so in normal mode no output depends on TSEL, which may then be unknown or floating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Function
+     - Drives
+   * - hold, hold_b
+     - TEST and its complement
+     - the LO buffer tail and the gate_n hold switches
+   * - sel_rep, sel_rep_b
+     - TEST and not TSEL
+     - the transmission gate from the test replica to TPAD
+   * - sel_cm, sel_cm_b
+     - TEST and TSEL
+     - the transmission gate from the IF common-mode sense to TPAD
+
+The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every input, with TSEL at 0, 1, x and z, and checks that no output is unknown after power-up with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Figures of the CI run at commit 124740f: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.616 ns at the slow corner and 0.212 ns at the fast corner (hold in both).
+
+Sweeps outside CI
+-----------------
+
+``make lo_power``, run once in the working tree while commit 124740f was prepared (its analog cells are those of that commit), ran the gain bench with the LO from -3 to +3 dBm. Every point met the gain row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO power (dBm)
+     - -3
+     - -2
+     - -1
+     - 0
+     - +1
+     - +2
+     - +3
+   * - Gain at tt (dB)
+     - 6.586
+     - 6.609
+     - 6.629
+     - 6.645
+     - 6.660
+     - 6.673
+     - 6.684
+   * - Gain at ss_hot (dB)
+     - 6.369
+     - 6.390
+     - 6.400
+     - 6.405
+     - 6.405
+     - 6.402
+     - 6.396
+
+.. image:: plots/gain_lo_power.png
+
+``make mismatch`` runs isolation, ripple and the test-mode prediction with 64 mismatch samples at tt. No 64-sample result is recorded yet, so the mismatch figures in this datasheet are the 16 samples of the CI run.
+
 Blocks
 ------
 
@@ -361,5 +516,5 @@ Blocks
      - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on TEST and TSEL
      - no current in normal mode
    * - test_ctrl
-     - decode of TEST and TSEL in sky130_fd_sc_hd cells (hand-written netlist)
+     - decode of TEST and TSEL (``rtl/test_ctrl.sv``) in sky130_fd_sc_hd cells, written into ``cells/test_ctrl.spice`` from the routed netlist by ``flow/spice.py``
      - normal mode whenever TEST is low

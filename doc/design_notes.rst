@@ -62,3 +62,13 @@ Test-mode prediction under mismatch
 The formula fitted before weighted the headroom reading 3.3 times as strongly as gm R_L does, so the readings' own mismatch reached the prediction amplified. With 16 mismatch samples at tt its worst error was 1.76 dB while the simulated gain moved by a sigma of 0.02 dB. The formula now takes the headroom with weight one and the replica current at -10 dB a decade, the slope of gm/I of a 48/0.15 um switch at its held density, and fits only an offset, a temperature slope and a supply slope. The same 16 samples then give at most 0.25 dB. A shift of vgb by 15.5 mV moved the held current by 3.1 % and the gain by only 0.008 dB, so most of what error is left comes from the gate-bias replica's own offset, which moves both readings and not the gain. A test replica of one third of a half or larger read I_rep 6 to 8 % low at ss_cold, because its current dropped 0.6 to 0.8 V across the pad's transmission gate. The replica is one sixth of a half, which drops 0.31 V and reads about 2 % low.
 
 The post script first computed the prediction before it printed the simulated gain, so constants of an older form of the formula stopped every fit run before it gave its gain. The gain is now printed first, and the fit takes it from the waves with the post script's own gain window. A fit run at a corner also ran the mismatch row's 16 samples, so the fit passes ``--samples 0``. Decks copied out of a run folder and run in plain ngspice lacked signoff's ``set ngbehavior=hsa`` and found another operating point (1.417 V against 1.437 V of common mode), so such diagnostic runs need the same set lines.
+
+Model bench
+-----------
+The first planted slip for the model gave the IF sinks 0.4 um fingers (w=16 with nf=40). No nfet_01v8 bin covers that width, so ngspice stopped with no model and the row had no figure at all. Sinks ten times too long (l=5) moved the model's IIP3 only from 5.2 to 1.5 dBm at tt, because the follower stage still compressed only 0.11 dB at the sweep's top level. The fault kept is the sink drawn with the nbias reference's own size (about 100 uA a side). That fault puts the follower stage first in compression, at 2.7 dB at the top level, and the IIP3 at -10.4 dBm at tt and -10.8 dBm at ss_hot (``signoff sim`` of a patched copy, model bench at tt and ss_hot).
+
+The model's IIP3 is 1.1 to 1.3 dB below the intercept of the transistors' own two-tone run at -20 dBm, at every corner. The cubic term is fitted to the single-tone compression sweep, where the fifth and higher orders add to the compression, so the model errs on the low side. The sweep stops at -15 dBm a tone, because at ss_hot the IF sinks are then only 11 mV above their vdsat at the signal's trough. ``signoff sim`` with ``--corner`` also runs the iip2 row's 16 mismatch samples at that corner, so runs while working pass ``--samples 0``.
+
+Test controller flow
+--------------------
+The stock flow buffered every port with a delay cell (clkdlybuf4s15_1), which would have switched the test_mux gates slowly, so ``BUFFER_PORTS_ARGS`` names buf_2. A 40 um die failed the power grid generation, so the die is 50 by 50 um. signoff refuses a command bench that lists a cell and never reads $SIGNOFF_NETLIST, so the testbench also runs on the test_ctrl of the judged netlist, turned into structural Verilog with the kit's cell models.

@@ -19,7 +19,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined wi
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` at commit e8fcadb, which ran `signoff run` on signoff/core.toml and signoff/madix.toml. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted core" means mixer_core and lo_pair as extracted netlists (capacitance only, fingers merged) with the other blocks as schematics and estimated wire loads. signoff's values table marks these whole-circuit rows "schematic", while its notes list the five schematic blocks as simulated with no layout and its netlists folder holds the project's extracted netlists of the two drawn cells. The core configuration ended SIGNOFF PASS and the madix configuration SIGNOFF OPEN, because the rows of the model and the logic are not built yet. Neither run is a release: only SIGNOFF PASS on every configuration is signed off.
+Every figure below comes from the whole `.ci/run` in a fresh clone of commit 124740f, which ran `signoff run` on signoff/core.toml and signoff/madix.toml. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted core" means mixer_core and lo_pair as extracted netlists (capacitance only, fingers merged) with the other blocks as schematics and estimated wire loads. signoff's values table marks these whole-circuit rows "schematic", while its notes list the five schematic blocks as simulated with no layout and its netlists folder holds the project's extracted netlists of the two drawn cells. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted-core circuit. That run exited 0, and both configurations ended SIGNOFF PASS, so commit 124740f is signed off.
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
@@ -30,20 +30,27 @@ Every figure below comes from the whole `.ci/run` at commit e8fcadb, which ran `
 | core_return_loss (core configuration, drawn cells alone) | at least 10 dB | 11.34 dB | ss_hot | extracted core alone | core_match |
 | lo_if_isolation | at least 40 dB | 65.0 dB | tt, 16 samples | extracted core | isolation |
 | supply_current | at most 20 mA | 13.55 mA | tt | extracted core | current |
+| iip3 (4,060 and 4,080 MHz, LO 3,960 MHz) | at least -10 dBm | 3.40 dBm | ss_cold | model | model |
 | supply_rejection | at least 30 dB | 62.2 dB | tt, 16 samples | extracted core | ripple |
 | test_prediction | at most 1.5 dB | 0.16 dB | ss_hot | extracted core | testmode |
-| test_prediction_mismatch | at most 1.5 dB | 0.25 dB | tt, 16 samples | extracted core | testmode |
+| iip2 (stretch) | at least 30 dBm | 49.1 dBm | tt, 16 samples | model | model |
+| noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 11.05 dB | ss_hot | extracted core | noise |
 | startup (1 us and 100 us ramps) | at least 0 dB | 6.40 dB | ss_hot | extracted core | startup |
 | stability (lowest phase margin of every loop) | at least 45 deg | 56.3 deg | ss_cold | extracted core | stability |
-| noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 11.05 dB | ss_hot | extracted core | noise |
+| model_agreement (channel-2 gain, model less transistors) | at most 1 dB | 0.014 dB | ff_cold | model against extracted core | model |
+| logic_bench (failed checks, RTL and simulated netlist) | 0 | 0 | tt | RTL, netlist | logic_tb |
+| logic_reset (unknown outputs after power-up) | 0 | 0 | tt | RTL, netlist | logic_tb |
+| logic_route (violations after detailed routing) | 0 | 0 | tt | routed layout | logic_flow |
+| logic_slack_slow (5 % derate) | at least 0 ns | 0.616 ns | slow library, max RC | routed layout | logic_flow |
+| logic_slack_fast (5 % derate) | at least 0 ns | 0.212 ns | fast library, min RC | routed layout | logic_flow |
+| logic_gate_bench, logic_gate_reset (routed netlist in Icarus) | 0 | 0, 0 | tt | routed netlist | logic_flow |
 | gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 4.75 dB | ff_cold at 85 C, 1.62 V | extracted core | gain |
 | return_loss_fast_hot_low | at least 10 dB | 12.07 dB | ff_cold at 85 C, 1.62 V | extracted core | match |
 | test_prediction_held_out | at most 1.5 dB | 0.65 dB | ff_cold at 85 C, 1.62 V | extracted core | testmode |
 | test_prediction_typical_temperatures | at most 1.5 dB | 0.15 dB | tt at -40 C | extracted core | testmode |
-| iip3, iip2 (stretch), model_agreement | | not built | | model | model |
-| logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | not built | | | logic_tb, logic_flow |
+| test_prediction_mismatch | at most 1.5 dB | 0.25 dB | tt, 16 samples | extracted core | testmode |
 
-What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+Anything not met stands, with its reason, in `signoff/pending`, which CI prints. It holds no row now.
 
 ## Use
 
@@ -54,10 +61,23 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make gain` | the main job: channel-2 conversion gain of the whole circuit at the typical corner, on the extracted core |
 | `make check` | the measurement tests, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
 
-`.ci/run` installs the Python packages that the measurements and the layout script import (numpy, pytest and klayout) and calls `make check`. Other targets: `make layout` writes the GDS of the drawn cells into build/gds, `make extract` extracts them with Magic through `signoff extract` and merges each transistor's fingers into build/merged, `make corners BENCH=name` runs one bench at the four locked corners, `make split` runs the start-up split against one run at 5 ps throughout, `make crossings` runs every block's shortest bench at passive corners against transistor corners (outside CI), and `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`. `python3 layout/picture.py` draws the layout pictures in doc/plots from the GDS.
+`.ci/run` installs the Python packages that the measurements and the layout script import (numpy, pytest and klayout) and calls `make check`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make model` | compiles `model/madix.va` with OpenVAF into build/model, which every ngspice run of the madix configuration loads |
+| `make layout`, `make extract` | the GDS of the drawn cells in build/gds, then Magic's extraction through `signoff extract` with each transistor's fingers merged into build/merged |
+| `make logic` | the test controller's testbench in Icarus, then the stock OpenROAD flow, which rewrites `cells/test_ctrl.spice` from the routed netlist |
+| `make corners BENCH=name` | one bench at the four locked corners |
+| `make split` | the start-up split against one run at 5 ps throughout |
+| `make crossings` | every block's shortest bench at passive corners against transistor corners |
+| `make lo_power` | channel-2 gain with the LO from -3 to +3 dBm at tt and ss_hot, summary in build/lo_power |
+| `make mismatch` | isolation, ripple and test mode with 64 mismatch samples at tt, summary in build/mismatch |
+
+The last four run outside CI, and their results are recorded in the datasheet. `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`. `python3 doc/plots.py build/signoff/madix` draws the datasheet curves from a finished run (it needs matplotlib), and `python3 layout/picture.py` draws the layout pictures from the GDS.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice 45, Magic, netgen, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While the model and the logic are missing, the verdict of the madix configuration is SIGNOFF OPEN, because the rows that wait for them stand in `signoff/pending`. Such a run is not signed off.
+The project needs the sign-off command `signoff`, ngspice 45, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
-The whole `.ci/run` at commit e8fcadb took 555 s (9.3 minutes) on this machine's 8 cores, with the planted faults included. The benches print their own CPU time as `cpu_s`.
+The whole `.ci/run` at commit 124740f took 1,563 s (26 minutes) on this machine's 8 cores, with the planted faults included, against an aim of 30 minutes. The model bench alone takes about 135 s of CPU a run at 20 runs. The benches print their own CPU time as `cpu_s`.
