@@ -139,20 +139,27 @@ def compression_envelope():
     return ", ".join(f"{time:.6g}, {value:.6g}" for time, value in points)
 
 
+def tone_chain(side, phase, two_tone_dbm, last):
+    """One rf side's five gain tones and two equal tones in series from ground, the last source ending on last."""
+    lines, node = [], "0"
+    for index, tone in enumerate(plan.IF_TONES_HZ, start=1):
+        lines.append(f"vrf{side}{index} srf{side}{index} {node} dc 0 sin(0 {{small*{SMALL_TONE_V}}} {{flo+{tone:g}}} 0 0 "
+                     f"{(72 * (index - 1) + phase) % 360})")
+        node = f"srf{side}{index}"
+    for index, tone in enumerate(TONES_HZ, start=1):
+        name = last if index == len(TONES_HZ) else f"spair{side}{index}"
+        lines.append(f"vpair{side}{index} {name} {node} dc 0 sin(0 {{pair*{side_amplitude(two_tone_dbm):.6g}}} "
+                     f"{tone:g} 0 0 {phase})")
+        node = name
+    return lines
+
+
 def rf_sources():
     """Each rf side: the five gain tones, the two equal tones and the stepped compression tone in series behind 50 ohm."""
     lines = []
     for side, sign, phase in (("p", "", 0), ("n", "-", 180)):
-        node = "0"
-        for index, tone in enumerate(plan.IF_TONES_HZ, start=1):
-            lines.append(f"vrf{side}{index} srf{side}{index} {node} dc 0 sin(0 {{small*{SMALL_TONE_V}}} {{flo+{tone:g}}} 0 0 "
-                         f"{(72 * (index - 1) + phase) % 360})")
-            node = f"srf{side}{index}"
-        for index, tone in enumerate(TONES_HZ, start=1):
-            lines.append(f"vpair{side}{index} spair{side}{index} {node} dc 0 sin(0 {{pair*{side_amplitude(TWO_TONE_DBM):.6g}}} "
-                         f"{tone:g} 0 0 {phase})")
-            node = f"spair{side}{index}"
-        lines.append(f"bcomp{side} srf{side} {node} v = {sign}{{comp}} * pwl(time, {compression_envelope()}) "
+        lines += tone_chain(side, phase, TWO_TONE_DBM, f"spair{side}{len(TONES_HZ)}")
+        lines.append(f"bcomp{side} srf{side} spair{side}{len(TONES_HZ)} v = {sign}{{comp}} * pwl(time, {compression_envelope()}) "
                      f"* sin(2*pi*{TONES_HZ[0]:g}*time)")
         lines.append(f"rrf{side} srf{side} rf{side} 50")
     return "\n".join(lines)
@@ -161,16 +168,7 @@ def rf_sources():
 def model_sources(two_tone_dbm):
     lines = [".param small=1 pair=0"]
     for side, phase in (("p", 0), ("n", 180)):
-        node = "0"
-        for index, tone in enumerate(plan.IF_TONES_HZ, start=1):
-            lines.append(f"vrf{side}{index} srf{side}{index} {node} dc 0 sin(0 {{small*{SMALL_TONE_V}}} {{flo+{tone:g}}} 0 0 "
-                         f"{(72 * (index - 1) + phase) % 360})")
-            node = f"srf{side}{index}"
-        for index, tone in enumerate(TONES_HZ, start=1):
-            name = f"srf{side}" if index == len(TONES_HZ) else f"spair{side}{index}"
-            lines.append(f"vpair{side}{index} {name} {node} dc 0 sin(0 {{pair*{side_amplitude(two_tone_dbm):.6g}}} "
-                         f"{tone:g} 0 0 {phase})")
-            node = name
+        lines += tone_chain(side, phase, two_tone_dbm, f"srf{side}")
         lines.append(f"rrf{side} srf{side} rf{side} 50")
     return "\n".join(lines)
 
@@ -365,7 +363,7 @@ def fit(small, cubic, pair):
     }
 
 
-def transistor_runs(folder, header, netlist, vdd):
+def transistor_runs(folder, header, netlist):
     text = TRANSISTOR_DECK.format(
         header=header, netlist=netlist, root=ROOT, lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, supply_v=SUPPLY_TONE_V,
         supply_hz=SUPPLY_TONE_HZ, sources=rf_sources(), saved=SAVED,
@@ -395,7 +393,7 @@ def main():
     except KeyError:
         raise MeasurementError("SIGNOFF_VDD is not set; the bench runs under signoff") from None
 
-    log, sink_vdsat = transistor_runs(folder, header, netlist, vdd)
+    log, sink_vdsat = transistor_runs(folder, header, netlist)
     seconds = sum(analysis_times(log))
     small = small_signal(read(folder / "small.raw"))
     cubic = compression(read(folder / "compression.raw"), sink_vdsat)
