@@ -72,3 +72,7 @@ The model's IIP3 is 1.1 to 1.3 dB below the intercept of the transistors' own tw
 Test controller flow
 --------------------
 The stock flow buffered every port with a delay cell (clkdlybuf4s15_1), which would have switched the test_mux gates slowly, so ``BUFFER_PORTS_ARGS`` names buf_2. A 40 um die failed the power grid generation, so the die is 50 by 50 um. signoff refuses a command bench that lists a cell and never reads $SIGNOFF_NETLIST, so the testbench also runs on the test_ctrl of the judged netlist, turned into structural Verilog with the kit's cell models.
+
+Plot package in CI
+------------------
+.ci/run installed numpy, pytest and klayout but not matplotlib, which doc/sweeps.py imports at its top and tests/test_sweeps.py loads. CI passed only on a machine that already had matplotlib, and on a fresh machine the 64-sample ``make mismatch`` stopped at its plot step after its simulations. .ci/run now installs matplotlib with the other packages.
