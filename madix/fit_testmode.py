@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy
 
-from madix.errors import MeasurementError
+from madix.errors import MeasurementError, exit_on_error
 from madix import plan
 from madix.post import gain_window, logged
 from madix.testmode import features, predict_gain_db
@@ -121,8 +121,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    exit_on_error(lambda: main(sys.argv[1:]))

@@ -8,7 +8,7 @@ import sys
 import numpy
 
 from madix import plan
-from madix.errors import MeasurementError
+from madix.errors import MeasurementError, exit_on_error
 from madix.figures import db20, emit, finite, worst
 from madix.measure import analysis_times, conversion_gains
 from madix.rawfile import read
@@ -446,8 +446,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    exit_on_error(main)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from madix import plan
-from madix.errors import MeasurementError
+from madix.errors import MeasurementError, exit_on_error
 from madix.figures import db20, emit, worst
 from madix.measure import conversion_gains, cpu_seconds, differential, lowest_gain, return_losses
 from madix.rawfile import read
@@ -142,8 +142,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    exit_on_error(lambda: main(sys.argv[1:]))

@@ -1,13 +1,12 @@
 """Stability bench: the gain of every feedback loop of the whole circuit at its operating point, from a series
 voltage and a shunt current injection at one break (Tian's double injection)."""
 
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from madix.errors import MeasurementError
+from madix.errors import MeasurementError, exit_on_error
 from madix.figures import emit, worst
 from madix.measure import analysis_times
 from madix.rawfile import read
@@ -291,8 +290,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    exit_on_error(main)

@@ -4,11 +4,10 @@ at 5 ps from the state that the ramp left, taken over as an initial condition on
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from madix import plan
-from madix.errors import MeasurementError
+from madix.errors import MeasurementError, exit_on_error
 from madix.figures import emit, worst
 from madix.measure import cpu_seconds
 from madix.post import gain_window
@@ -90,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    exit_on_error(main)
