@@ -11,8 +11,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from flow.spice import generate
-from tb.icarus import ROOT, BenchError, require_tools, run_logged, run_testbench, work_folder
-from tb.netlist import KIT_SPICE, KIT_VERILOG, NetlistError, circuit, pdk_path
+from tb.icarus import ROOT, BenchError, require_tools, run_logged, work_folder
+from tb.netlist import KIT_SPICE, NetlistError, circuit, pdk_path, run_gate_testbench
 
 FLOW = ROOT / "flow"
 COMMITTED = ROOT / "cells" / "test_ctrl.spice"
@@ -158,11 +158,9 @@ def main(argv):
             raise BenchError(f"missing {netlist}")
         check_spice(folder, netlist, arguments.write)
 
-        models = pdk_root / KIT_VERILOG
         gate = folder / "gate"
         gate.mkdir(exist_ok=True)
-        counts = run_testbench(gate, [models / "primitives.v", models / "sky130_fd_sc_hd.v", netlist],
-                               defines=("FUNCTIONAL", "UNIT_DELAY=#1"), name="gate")
+        counts = run_gate_testbench(gate, netlist, "gate")
     except (BenchError, NetlistError, OSError) as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1

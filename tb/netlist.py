@@ -2,12 +2,16 @@ import os
 import re
 from pathlib import Path
 
+from tb.icarus import run_testbench
+
 SUBCKT = "test_ctrl"
 PORTS = ["test", "tsel", "hold", "hold_b", "sel_rep", "sel_rep_b", "sel_cm", "sel_cm_b"]
 INPUTS = ["test", "tsel"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+# the kit's functional cell models, each cell one unit delay
+UNIT_DELAYS = ("FUNCTIONAL", "UNIT_DELAY=#1")
 
 
 class NetlistError(Exception):
@@ -22,6 +26,13 @@ def pdk_path(relative):
     if not path.exists():
         raise NetlistError(f"missing {path}")
     return path
+
+
+def run_gate_testbench(folder, verilog, name):
+    """The testbench on a structural netlist of the kit's standard cells, with their functional models."""
+    models = pdk_path(KIT_VERILOG)
+    return run_testbench(folder, [models / "primitives.v", models / "sky130_fd_sc_hd.v", verilog],
+                         defines=UNIT_DELAYS, name=name)
 
 
 def spice_lines(text):

@@ -5,9 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tb.icarus import ROOT, RTL, BenchError, run_testbench, work_folder
-from tb.netlist import KIT_SPICE, KIT_VERILOG, NetlistError, pdk_path, spice_to_verilog
-
-UNIT_DELAYS = ("FUNCTIONAL", "UNIT_DELAY=#1")
+from tb.netlist import KIT_SPICE, NetlistError, pdk_path, run_gate_testbench, spice_to_verilog
 
 
 def netlist_path():
@@ -26,9 +24,7 @@ def main(argv):
 
         verilog = folder / "test_ctrl_netlist.v"
         verilog.write_text(spice_to_verilog(netlist_path().read_text(), pdk_path(KIT_SPICE).read_text()))
-        models = pdk_path(KIT_VERILOG)
-        netlist = run_testbench(folder, [models / "primitives.v", models / "sky130_fd_sc_hd.v", verilog],
-                                defines=UNIT_DELAYS, name="netlist")
+        netlist = run_gate_testbench(folder, verilog, "netlist")
     except (BenchError, NetlistError, OSError) as error:
         print(f"logic_tb: {error}", file=sys.stderr)
         return 1
