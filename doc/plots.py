@@ -86,7 +86,7 @@ def two_tone_curves(run, out, corners=("tt", "ss_cold")):
         swept = [db20(abs(phasors(waves["time"], output, [model.TONES_HZ[0] - model.LO_HZ], start, stop)[0]))
                  for start, stop in model.compression_windows()]
         axes.plot(model.COMPRESSION_DBM, swept, linestyle="none", marker="s", markersize=3, color=color)
-        fundamental, third = if_products(read(folder / "two_tone.raw"), plan.SETTLE_S, plan.SETTLE_S + model.TWO_TONE_WINDOW_S)
+        fundamental, third = if_products(read(folder / "two_tone.raw"), start, stop)
         axes.plot([model.TWO_TONE_DBM] * 2, [fundamental, third], linestyle="none", marker="x", markersize=5, color=color)
     axes.set_xlabel("input power per tone, available (dBm)")
     axes.set_ylabel("IF output per tone (dBV peak)")
