@@ -424,7 +424,7 @@ The model bench (``python3 -m madix.model``) fits the parameters at each corner 
      - 4.70
      - 6.22
 
-The model's IIP3 is 1.1 to 1.3 dB below the transistors' own two-tone intercept at every corner, because the fifth and higher orders add to the single-tone compression that a3 is fitted to.
+The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 1.09, 1.16, 1.21 and 0.57 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to.
 
 Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF output is 0.17 to 0.19 V peak differential and the gain has compressed by 0.08 to 0.13 dB. At that level the stage from the source nodes to the load nodes (the switches into their loads) compresses most at every corner, by 0.07 to 0.11 dB, against at most 0.02 dB in the followers and nothing measurable at the input. The headroom that ends first is the follower sinks' at ss_hot, the worst corner, where the IF output's trough is only 11 mV above the sinks' vdsat at -15 dBm (against 0.23 V at tt), while the switches keep at least 0.33 V of drain-source voltage. The sweep stops there for that reason, so it stays below the output limit at every corner.
 

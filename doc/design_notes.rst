@@ -67,7 +67,7 @@ Model bench
 -----------
 The first planted slip for the model gave the IF sinks 0.4 um fingers (w=16 with nf=40). No nfet_01v8 bin covers that width, so ngspice stopped with no model and the row had no figure at all. Sinks ten times too long (l=5) moved the model's IIP3 only from 5.2 to 1.5 dBm at tt, because the follower stage still compressed only 0.11 dB at the sweep's top level. The fault kept is the sink drawn with the nbias reference's own size (about 100 uA a side). That fault puts the follower stage first in compression, at 2.7 dB at the top level, and the IIP3 at -10.4 dBm at tt and -10.8 dBm at ss_hot (``signoff sim`` of a patched copy, model bench at tt and ss_hot).
 
-The model's IIP3 is 1.1 to 1.3 dB below the intercept of the transistors' own two-tone run at -20 dBm, at every corner. The cubic term is fitted to the single-tone compression sweep, where the fifth and higher orders add to the compression, so the model errs on the low side. The sweep stops at -15 dBm a tone, because at ss_hot the IF sinks are then only 11 mV above their vdsat at the signal's trough. ``signoff sim`` with ``--corner`` also runs the iip2 row's 16 mismatch samples at that corner, so runs while working pass ``--samples 0``.
+The model's IIP3 is below the intercept of the transistors' own two-tone run at -20 dBm at every corner, by 0.57 dB at ff_cold and 1.09 to 1.21 dB at the others. The cubic term is fitted to the single-tone compression sweep, where the fifth and higher orders add to the compression, so the model errs on the low side. The sweep stops at -15 dBm a tone, because at ss_hot the IF sinks are then only 11 mV above their vdsat at the signal's trough. ``signoff sim`` with ``--corner`` also runs the iip2 row's 16 mismatch samples at that corner, so runs while working pass ``--samples 0``.
 
 Test controller flow
 --------------------
