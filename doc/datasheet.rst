@@ -486,7 +486,47 @@ Sweeps outside CI
 
 .. image:: plots/gain_lo_power.png
 
-``make mismatch`` runs isolation, ripple and the test-mode prediction with 64 mismatch samples at tt. No 64-sample result is recorded yet, so the mismatch figures in this datasheet are the 16 samples of the CI run.
+``make mismatch SAMPLES=64 JOBS=8`` ran isolation, ripple and the test-mode prediction with 64 fixed-seed mismatch samples at tt, once, at commit ab99ce5, whose cells and layout are those of 124740f (its post scripts are those changed for error handling at 53bbc04). The drawn core was extracted from its layout, and the other blocks ran as schematics. signoff sim exited 0, every sample met its row, and ``doc/sweeps.py`` wrote the summary (build/mismatch/summary.txt) and the histogram below from that run's values.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Samples
+     - Worst
+     - Mean
+     - Sigma
+     - Beyond the limit
+   * - lo_if_isolation
+     - isolation.lo_if_db
+     - at least 40 dB
+     - 64
+     - 61.63 dB (sample 30)
+     - 69.73 dB
+     - 2.29 dB
+     - 0
+   * - supply_rejection
+     - ripple.psrr_db
+     - at least 30 dB
+     - 64
+     - 60.33 dB (sample 18)
+     - 71.47 dB
+     - 7.54 dB
+     - 0
+   * - test_prediction_mismatch
+     - testmode.cg_error_db
+     - at most 1.5 dB
+     - 64
+     - 0.349 dB (sample 38)
+     - 0.129 dB
+     - 0.083 dB
+     - 0
+
+The same run's test-mode bench gave 0.039 dB at tt, 0.055 dB held out (tt, 85 C, 1.62 V) and 0.146 and 0.045 dB at the typical temperatures (-40 and 85 C). The 64-sample worst cases are below the 16-sample figures of the CI run for isolation (65.0 dB) and ripple (62.2 dB), and above it for the test-mode prediction (0.25 dB). All stay well inside their limits.
+
+.. image:: plots/mismatch.png
 
 Blocks
 ------

@@ -61,7 +61,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make gain` | the main job: channel-2 conversion gain of the whole circuit at the typical corner, on the extracted core |
 | `make check` | the measurement tests, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
 
-`.ci/run` installs the Python packages that the measurements and the layout script import (numpy, pytest and klayout) and calls `make check`. Other targets:
+`.ci/run` installs the Python packages that the measurements, their tests, the layout script and the plot scripts import (numpy, pytest, klayout and matplotlib) and calls `make check`. Other targets:
 
 | target | what it does |
 |---|---|
@@ -74,7 +74,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make lo_power` | channel-2 gain with the LO from -3 to +3 dBm at tt and ss_hot, summary in build/lo_power |
 | `make mismatch` | isolation, ripple and test mode with 64 mismatch samples at tt, summary in build/mismatch |
 
-The last four run outside CI, and their results are recorded in the datasheet. `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`. `python3 doc/plots.py build/signoff/madix` draws the datasheet curves from a finished run (it needs matplotlib), and `python3 layout/picture.py` draws the layout pictures from the GDS.
+The last four run outside CI, and their results are recorded in the datasheet. `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`. `python3 doc/plots.py build/signoff/madix` draws the datasheet curves from a finished run, and `python3 layout/picture.py` draws the layout pictures from the GDS.
 
 ## Tools
 
