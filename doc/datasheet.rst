@@ -44,7 +44,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-Every value in this section comes from the whole ``.ci/run`` at commit 124740f (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
+Every value in this section comes from the whole ``.ci/run`` at commit 79a6fa9 (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +524,7 @@ Sweeps outside CI
      - 0.083 dB
      - 0
 
-The same run's test-mode bench gave 0.039 dB at tt, 0.055 dB held out (tt, 85 C, 1.62 V) and 0.146 and 0.045 dB at the typical temperatures (-40 and 85 C). The 64-sample worst cases are below the 16-sample figures of the CI run for isolation (65.0 dB) and ripple (62.2 dB), and above it for the test-mode prediction (0.25 dB). All stay well inside their limits.
+The same run's test-mode bench gave 0.039 dB at tt, 0.055 dB held out (tt, 85 C, 1.62 V) and 0.146 and 0.045 dB at the typical temperatures (-40 and 85 C). The 64-sample worst cases are below the 16-sample figures of the CI run at 79a6fa9 for isolation (65.0 dB) and ripple (62.2 dB), and above it for the test-mode prediction (0.25 dB). All stay well inside their limits.
 
 .. image:: plots/mismatch.png
 
