@@ -72,7 +72,7 @@ def two_tone_curves(run, out, corners=("tt", "ss_cold")):
         color = f"C{index}"
 
         # model, two equal tones, extended at slopes 1 and 3 to the intercept
-        start, stop = plan.SETTLE_S, plan.SETTLE_S + model.TWO_TONE_WINDOW_S
+        start, stop = model.two_tone_window()
         fundamental, third = if_products(read(folder / "model_two_tone.raw"), start, stop)
         level = model.MODEL_TWO_TONE_DBM
         intercept = level + (fundamental - third) / 2
@@ -83,8 +83,8 @@ def two_tone_curves(run, out, corners=("tt", "ss_cold")):
         # transistors, the single-tone compression sweep and the two-tone run
         waves = read(folder / "compression.raw")
         output = differential(waves, "v(ifp)", "v(ifn)")
-        swept = [db20(abs(phasors(waves["time"], output, [model.TONES_HZ[0] - model.LO_HZ], start, stop)[0]))
-                 for start, stop in model.compression_windows()]
+        swept = [db20(abs(phasors(waves["time"], output, [model.TONES_HZ[0] - model.LO_HZ], begin, end)[0]))
+                 for begin, end in model.compression_windows()]
         axes.plot(model.COMPRESSION_DBM, swept, linestyle="none", marker="s", markersize=3, color=color)
         fundamental, third = if_products(read(folder / "two_tone.raw"), start, stop)
         axes.plot([model.TWO_TONE_DBM] * 2, [fundamental, third], linestyle="none", marker="x", markersize=5, color=color)

@@ -128,6 +128,11 @@ def compression_windows():
     return [(start, start + STEP_WINDOW_S) for start in starts]
 
 
+def two_tone_window():
+    """Start and stop of the two-tone window, after the settling time."""
+    return plan.SETTLE_S, plan.SETTLE_S + TWO_TONE_WINDOW_S
+
+
 def compression_envelope():
     """pwl pairs of the compression tone's amplitude, stepping at the start of each level."""
     points = [(0.0, side_amplitude(COMPRESSION_DBM[0]))]
@@ -330,7 +335,7 @@ def compression(waves, sink_vdsat):
 def two_tone(waves, dbm):
     """Fundamentals, third-order and second-order products at the if, and the intercepts they give at this level."""
     time = vector(waves, "time")
-    start, stop = plan.SETTLE_S, plan.SETTLE_S + TWO_TONE_WINDOW_S
+    start, stop = two_tone_window()
     output = difference(waves, "v(ifp)", "v(ifn)")
     low, high = (tone - LO_HZ for tone in TONES_HZ)
     spacing = high - low
@@ -368,7 +373,7 @@ def transistor_runs(folder, header, netlist):
         header=header, netlist=netlist, root=ROOT, lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, supply_v=SUPPLY_TONE_V,
         supply_hz=SUPPLY_TONE_HZ, sources=rf_sources(), saved=SAVED,
         small_stop=f"{plan.SETTLE_S + plan.WINDOW_S:g}", compression_stop=f"{compression_windows()[-1][1]:g}",
-        two_tone_stop=f"{plan.SETTLE_S + TWO_TONE_WINDOW_S:g}")
+        two_tone_stop=f"{two_tone_window()[1]:g}")
     log = simulate(folder, "transistors", text)
     found = [line for line in log.read_text(errors="replace").splitlines() if line.strip().startswith("sink_vdsat_v")]
     try:
@@ -382,7 +387,7 @@ def model_run(folder, parameters, vdd):
     text = MODEL_DECK.format(
         lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, vdd=vdd, sources=model_sources(MODEL_TWO_TONE_DBM),
         parameters=" ".join(f"{name}={value:.9g}" for name, value in parameters.items()),
-        small_stop=f"{plan.SETTLE_S + plan.WINDOW_S:g}", two_tone_stop=f"{plan.SETTLE_S + TWO_TONE_WINDOW_S:g}")
+        small_stop=f"{plan.SETTLE_S + plan.WINDOW_S:g}", two_tone_stop=f"{two_tone_window()[1]:g}")
     return simulate(folder, "model", text)
 
 
