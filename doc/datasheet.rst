@@ -44,7 +44,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-Every value in this section comes from the whole ``.ci/run`` at commit 79a6fa9 (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
+Every value in this section comes from the whole ``.ci/run`` at commit 1f81d9c (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,7 @@ Model
 
 with each RF pin loaded by r_in in parallel with c_in, each LO pin by r_LO, and the IF pins driven about the common mode v_cm. The quadratic term reaches the IF without the LO, and v_sw = 0.115 V sets the switching function so that the gain rises by 0.10 dB from -3 to +3 dBm of LO, as the transistors' does at tt (``make lo_power``).
 
-The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit 124740f:
+The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit 1f81d9c, the same as at 124740f to the digits given; the intercepts, compression and headroom figures below are from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +524,7 @@ Sweeps outside CI
      - 0.083 dB
      - 0
 
-The same run's test-mode bench gave 0.039 dB at tt, 0.055 dB held out (tt, 85 C, 1.62 V) and 0.146 and 0.045 dB at the typical temperatures (-40 and 85 C). The 64-sample worst cases are below the 16-sample figures of the CI run at 79a6fa9 for isolation (65.0 dB) and ripple (62.2 dB), and above it for the test-mode prediction (0.25 dB). All stay well inside their limits.
+The same run's test-mode bench gave 0.039 dB at tt, 0.055 dB held out (tt, 85 C, 1.62 V) and 0.146 and 0.045 dB at the typical temperatures (-40 and 85 C). The 64-sample worst cases are below the 16-sample figures of the CI run at 1f81d9c for isolation (65.0 dB) and ripple (62.2 dB), and above it for the test-mode prediction (0.25 dB). All stay well inside their limits.
 
 .. image:: plots/mismatch.png
 

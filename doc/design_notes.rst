@@ -67,7 +67,7 @@ Model bench
 -----------
 The first planted slip for the model gave the IF sinks 0.4 um fingers (w=16 with nf=40). No nfet_01v8 bin covers that width, so ngspice stopped with no model and the row had no figure at all. Sinks ten times too long (l=5) moved the model's IIP3 only from 5.2 to 1.5 dBm at tt, because the follower stage still compressed only 0.11 dB at the sweep's top level. The fault kept is the sink drawn with the nbias reference's own size (about 100 uA a side). That fault puts the follower stage first in compression, at 2.7 dB at the top level, and the IIP3 at -10.4 dBm at tt and -10.8 dBm at ss_hot (``signoff sim`` of a patched copy, model bench at tt and ss_hot).
 
-The model's IIP3 is below the intercept of the transistors' own two-tone run at -20 dBm at every corner, by 0.57 dB at ff_cold and 1.09 to 1.21 dB at the others. The cubic term is fitted to the single-tone compression sweep, where the fifth and higher orders add to the compression, so the model errs on the low side. The sweep stops at -15 dBm a tone, because at ss_hot the IF sinks are then only 11 mV above their vdsat at the signal's trough. ``signoff sim`` with ``--corner`` also runs the iip2 row's 16 mismatch samples at that corner, so runs while working pass ``--samples 0``.
+The model's IIP3 is below the intercept of the transistors' own two-tone run at -20 dBm at every corner, by 0.57 dB at ff_cold and 1.09 to 1.21 dB at the others (model bench in the CI run at commit 1f81d9c). The cubic term is fitted to the single-tone compression sweep, where the fifth and higher orders add to the compression, so the model errs on the low side. The sweep stops at -15 dBm a tone, because at ss_hot the IF sinks are then only 11 mV above their vdsat at the signal's trough. ``signoff sim`` with ``--corner`` also runs the iip2 row's 16 mismatch samples at that corner, so runs while working pass ``--samples 0``.
 
 Test controller flow
 --------------------
@@ -76,3 +76,7 @@ The stock flow buffered every port with a delay cell (clkdlybuf4s15_1), which wo
 Plot package in CI
 ------------------
 .ci/run installed numpy, pytest and klayout but not matplotlib, which doc/sweeps.py imports at its top and tests/test_sweeps.py loads. CI passed only on a machine that already had matplotlib, and on a fresh machine the 64-sample ``make mismatch`` stopped at its plot step after its simulations. .ci/run now installs matplotlib with the other packages.
+
+CI time
+-------
+The whole ``.ci/run`` at commit 79a6fa9 took 1,869 s (31 minutes), over the aim of 30 minutes, with the same cells and layout that took 1,563 s at 124740f. Every bench took about a third more CPU than at 124740f (the model bench 181 s a run against about 135 s), so the cause was the host's speed that day and not the benches. Nothing was changed for it: the next whole run, at 1f81d9c, took 1,673 s (28 minutes). The margin is about two minutes on this host, and ripple (16 samples of about 230 s of CPU) and the model bench (20 runs of about 170 s) are where time would be taken back first.

@@ -39,7 +39,7 @@ First review
      - serious
      - With three samples rows and a six-run model bench the whole run was about 31 minutes on 8 cores.
      - Ripple bench of one 1 us period after 300 ns, model bench limited to 1.2 us of transistor transient.
-     - Every bench prints its CPU time (cpu_s). The whole signoff run of the first cut took 16.5 minutes on 8 cores with the planted fault, before the model and logic benches. The model bench keeps to 950 ns of transistor transient a run, and the whole ``.ci/run`` at commit 124740f, with the model, the logic flow and four planted faults, took 26 minutes. The same cells and layout at commit 79a6fa9 took 31 minutes, with about a third more CPU a bench, which points to a slower host; the README gives the split.
+     - Every bench prints its CPU time (cpu_s). The whole signoff run of the first cut took 16.5 minutes on 8 cores with the planted fault, before the model and logic benches. The model bench keeps to 950 ns of transistor transient a run, and the whole ``.ci/run`` at commit 124740f, with the model, the logic flow and four planted faults, took 26 minutes. The same cells and layout took 31 minutes at commit 79a6fa9, with about a third more CPU a bench, which points to a slower host then, and 28 minutes at commit 1f81d9c; the README gives the split.
    * - R6
      - minor
      - The LO drive was given twice with 3 dB between the two.
@@ -54,7 +54,7 @@ First review
      - minor
      - IIP3 at ff_cold is set by the output swing.
      - The compression sweep that fits a3 stays below the output limit and logs its top level.
-     - Model bench at ff_cold in the CI run at commit 79a6fa9 (the same figures as at 124740f): the sweep tops out at -15 dBm a tone with 0.08 dB of compression and 0.17 V peak differential at the IF, the switches into their loads compress most, the sinks keep 0.47 V and the switches 0.72 V, and the model's IIP3 is 5.65 dBm. The headroom that ends first over the corners is the sinks' at ss_hot (11 mV at -15 dBm).
+     - Model bench at ff_cold in the CI run at commit 1f81d9c (the same figures as at 124740f and 79a6fa9): the sweep tops out at -15 dBm a tone with 0.08 dB of compression and 0.17 V peak differential at the IF, the switches into their loads compress most, the sinks keep 0.47 V and the switches 0.72 V, and the model's IIP3 is 5.65 dBm. The headroom that ends first over the corners is the sinks' at ss_hot (11 mV at -15 dBm).
    * - R9
      - minor
      - The RF pins have no DC path, and the 2 fLO ripple on the source nodes raises the input resistance.

@@ -19,7 +19,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined wi
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` in a fresh clone of commit 79a6fa9, which ran `signoff run` on signoff/core.toml and signoff/madix.toml. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted core" means mixer_core and lo_pair as extracted netlists (capacitance only, fingers merged) with the other blocks as schematics and estimated wire loads. signoff's values table marks these whole-circuit rows "schematic", while its notes list the five schematic blocks as simulated with no layout and its netlists folder holds the project's extracted netlists of the two drawn cells. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted-core circuit. That run exited 0, and both configurations ended SIGNOFF PASS, so commit 79a6fa9 is signed off; the commits after it change only the README, the docs and a comment line of signoff/pending. Its figures are the same, to the digits given, as those of the whole run at 124740f, whose cells and layout it keeps and whose bench scripts differ from it only in refactoring. The same run caught its four planted faults: in the core configuration tail_unit_wrong_side (one tail resistor unit wired to the other side's bus, caught by LVS), and in the madix configuration select_without_test (logic_bench 160 failed checks), swapped_hold_gate (gain -14.41 dB at ss_hot) and sink_reference_size (the model's iip3 -12.74 dBm at ss_cold).
+Every figure below comes from the whole `.ci/run` in a fresh clone of commit 1f81d9c, which ran `signoff run` on signoff/core.toml and signoff/madix.toml. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted core" means mixer_core and lo_pair as extracted netlists (capacitance only, fingers merged) with the other blocks as schematics and estimated wire loads. signoff's values table marks these whole-circuit rows "schematic", while its notes list the five schematic blocks as simulated with no layout and its netlists folder holds the project's extracted netlists of the two drawn cells. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted-core circuit. That run exited 0, and both configurations ended SIGNOFF PASS, so commit 1f81d9c is signed off; the commit after it changes only the README, the docs and a comment line of signoff/pending. Its figures are the same, to the digits given, as those of the whole runs at 124740f and 79a6fa9, whose cells and layout it keeps and whose bench scripts differ from it only in refactoring. The same run caught its four planted faults: in the core configuration tail_unit_wrong_side (one tail resistor unit wired to the other side's bus, caught by LVS), and in the madix configuration select_without_test (logic_bench 160 failed checks), swapped_hold_gate (gain -14.41 dB at ss_hot) and sink_reference_size (the model's iip3 -12.74 dBm at ss_cold).
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below comes from the whole `.ci/run` in a fresh clone of commit 79a
 | test_prediction_typical_temperatures | at most 1.5 dB | 0.15 dB | tt at -40 C | extracted core | testmode |
 | test_prediction_mismatch | at most 1.5 dB | 0.25 dB | tt, 16 samples | extracted core | testmode |
 
-Anything not met stands, with its reason, in `signoff/pending`, which CI prints. It holds no row now, only its heading and the note on the CI time.
+Anything not met stands, with its reason, in `signoff/pending`, which CI prints. It holds no row now.
 
 ## Use
 
@@ -80,4 +80,4 @@ The last four run outside CI, and their results are recorded in the datasheet. `
 
 The project needs the sign-off command `signoff`, ngspice 45, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
-The whole `.ci/run` at commit 79a6fa9 took 1,869 s (31 minutes) on this machine's 8 cores, with the planted faults included, so it missed the aim of 30 minutes by about one minute. Its madix spec check took 1,455 s and its faults 365 s. The same decks took 1,563 s (26 minutes) in the whole run at 124740f; this run's benches took about a third more CPU (the model bench 181 s a run on average over its 20 runs against about 135 s), which points to a slower host that day. The longest benches by CPU are ripple (4,239 s over its 16 samples) and model (3,613 s over its 20 runs). The CI time is an aim of the specification, not a row of its table, so it stands in signoff/pending as a comment line with no key, which CI prints. The benches print their own CPU time as `cpu_s`.
+The whole `.ci/run` at commit 1f81d9c took 1,673 s (28 minutes) on this machine's 8 cores, with the planted faults included, against an aim of 30 minutes. Its madix spec check took 1,327 s and its faults 303 s. The longest benches by CPU were ripple (3,692 s over its 16 samples) and model (3,396 s over its 20 runs, 170 s a run). The same cells and layout took 1,563 s (26 minutes) at 124740f and 1,869 s (31 minutes, over the aim) at 79a6fa9, when every bench took about a third more CPU than at 124740f (the model bench 181 s a run), which points to a host that ran slower then. So the aim holds with about two minutes to spare on this host, and a slower day can take it over. The benches print their own CPU time as `cpu_s`.
