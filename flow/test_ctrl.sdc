@@ -1,6 +1,6 @@
 current_design test_ctrl
 
-# test and tsel are static while the mixer is measured, so a relaxed virtual clock only bounds the decode
+# en, test and tsel are static while the mixer is measured, so a relaxed virtual clock only bounds the decode
 create_clock -name vclk -period 10
 
 set inputs [all_inputs]

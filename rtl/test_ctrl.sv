@@ -1,7 +1,10 @@
-// every select is gated by test, so an unknown tsel stays off the outputs in normal mode
+// every select is gated by en and test, so with either low the selects stay off whatever tsel is
 module test_ctrl (
+  input  logic en,
   input  logic test,
   input  logic tsel,
+  output logic awake,
+  output logic awake_b,
   output logic hold,
   output logic hold_b,
   output logic sel_rep,
@@ -10,13 +13,17 @@ module test_ctrl (
   output logic sel_cm_b
 );
 
-  assign hold   = test;
-  assign hold_b = ~test;
+  // buffered enable to the analog blocks
+  assign awake   = en;
+  assign awake_b = ~en;
+
+  assign hold   = en & test;
+  assign hold_b = ~hold;
 
   // tsel low reads the replica current, tsel high the if common mode
-  assign sel_rep   = test & ~tsel;
+  assign sel_rep   = en & test & ~tsel;
   assign sel_rep_b = ~sel_rep;
-  assign sel_cm    = test & tsel;
+  assign sel_cm    = en & test & tsel;
   assign sel_cm_b  = ~sel_cm;
 
 endmodule

@@ -5,14 +5,19 @@ module test_ctrl_tb;
   // the gate-level run uses unit delays, so every vector is given time for a few cells in series
   localparam int SETTLE = 10;
   localparam int REPORT_LIMIT = 20;
+  localparam int VECTORS = 64;
 
+  logic en;
   logic test;
   logic tsel;
-  wire hold, hold_b, sel_rep, sel_rep_b, sel_cm, sel_cm_b;
+  wire awake, awake_b, hold, hold_b, sel_rep, sel_rep_b, sel_cm, sel_cm_b;
 
   test_ctrl dut (
+    .en(en),
     .test(test),
     .tsel(tsel),
+    .awake(awake),
+    .awake_b(awake_b),
     .hold(hold),
     .hold_b(hold_b),
     .sel_rep(sel_rep),
@@ -21,35 +26,49 @@ module test_ctrl_tb;
     .sel_cm_b(sel_cm_b)
   );
 
-  wire [5:0] outputs = {hold, hold_b, sel_rep, sel_rep_b, sel_cm, sel_cm_b};
+  wire [7:0] outputs = {awake, awake_b, hold, hold_b, sel_rep, sel_rep_b, sel_cm, sel_cm_b};
 
   int checks = 0;
   int failures = 0;
   int reset_unknowns = 0;
 
-  // reference model, one row per mode, bits as in outputs
-  function automatic logic [5:0] reference(logic test_in, logic tsel_in);
-    case (test_in)
-      1'b0: return 6'b01_01_01;
-      1'b1:
-        case (tsel_in)
-          1'b0: return 6'b10_10_01;
-          1'b1: return 6'b10_01_10;
-          default: return 6'b10_xx_xx;
-        endcase
-      // test unknown: hold is unknown, but a known tsel still keeps the other select off
-      default:
-        case (tsel_in)
-          1'b0: return 6'bxx_xx_01;
-          1'b1: return 6'bxx_01_xx;
-          default: return 6'bxx_xx_xx;
-        endcase
+  // 4-state gates of the reference, with z read as x
+  function automatic logic known(logic value);
+    case (value)
+      1'b0: return 1'b0;
+      1'b1: return 1'b1;
+      default: return 1'bx;
     endcase
   endfunction
 
+  function automatic logic known_not(logic value);
+    case (value)
+      1'b0: return 1'b1;
+      1'b1: return 1'b0;
+      default: return 1'bx;
+    endcase
+  endfunction
+
+  // a low input decides the and, however unknown the other is
+  function automatic logic known_and(logic first, logic second);
+    if (first === 1'b0 || second === 1'b0) return 1'b0;
+    if (first === 1'b1 && second === 1'b1) return 1'b1;
+    return 1'bx;
+  endfunction
+
+  // reference model, bits as in outputs
+  function automatic logic [7:0] reference(logic en_in, logic test_in, logic tsel_in);
+    logic hold_in, rep_in, cm_in;
+    hold_in = known_and(en_in, test_in);
+    rep_in = known_and(hold_in, known_not(tsel_in));
+    cm_in = known_and(hold_in, tsel_in);
+    return {known(en_in), known_not(en_in), hold_in, known_not(hold_in),
+            rep_in, known_not(rep_in), cm_in, known_not(cm_in)};
+  endfunction
+
   // an x in the reference accepts x or z; a known bit must match exactly
-  function automatic bit agrees(logic [5:0] got, logic [5:0] expected);
-    for (int i = 0; i < 6; i++) begin
+  function automatic bit agrees(logic [7:0] got, logic [7:0] expected);
+    for (int i = 0; i < 8; i++) begin
       if (expected[i] === 1'bx) begin
         if (got[i] === 1'b0 || got[i] === 1'b1) return 0;
       end else if (got[i] !== expected[i]) begin
@@ -59,9 +78,9 @@ module test_ctrl_tb;
     return 1;
   endfunction
 
-  function automatic int unknown_bits(logic [5:0] value);
+  function automatic int unknown_bits(logic [7:0] value);
     int count = 0;
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < 8; i++)
       if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
   endfunction
@@ -76,32 +95,46 @@ module test_ctrl_tb;
   endfunction
 
   task automatic apply_and_check(int vector);
-    logic [5:0] expected;
-    test = level(vector / 4);
+    logic [7:0] expected;
+    en = level(vector / 16);
+    test = level(vector / 4 % 4);
     tsel = level(vector % 4);
     #SETTLE;
-    expected = reference(test, tsel);
+    expected = reference(en, test, tsel);
     checks++;
     if (!agrees(outputs, expected)) begin
       failures++;
       if (failures <= REPORT_LIMIT)
-        $display("tb: mismatch test=%b tsel=%b outputs=%b expected=%b", test, tsel, outputs, expected);
+        $display("tb: mismatch en=%b test=%b tsel=%b outputs=%b expected=%b", en, test, tsel, outputs, expected);
     end
   endtask
 
+  task automatic count_unknowns();
+    #SETTLE;
+    reset_unknowns += unknown_bits(outputs);
+  endtask
+
   initial begin
-    // power-up: test pulled low, tsel not yet driven, then left floating
+    // power-up: en pulled low, test and tsel not yet driven, then left floating
+    en = 1'b0;
+    test = 1'bx;
+    tsel = 1'bx;
+    count_unknowns();
+    test = 1'bz;
+    tsel = 1'bz;
+    count_unknowns();
+
+    // enabled with test pulled low, tsel not yet driven, then left floating
+    en = 1'b1;
     test = 1'b0;
     tsel = 1'bx;
-    #SETTLE;
-    reset_unknowns += unknown_bits(outputs);
+    count_unknowns();
     tsel = 1'bz;
-    #SETTLE;
-    reset_unknowns += unknown_bits(outputs);
+    count_unknowns();
 
-    // every ordered pair of the 16 input vectors, both ends checked
-    for (int from = 0; from < 16; from++)
-      for (int to = 0; to < 16; to++) begin
+    // every ordered pair of the input vectors, both ends checked
+    for (int from = 0; from < VECTORS; from++)
+      for (int to = 0; to < VECTORS; to++) begin
         apply_and_check(from);
         apply_and_check(to);
       end
