@@ -1,6 +1,7 @@
 madix conversion gain over channels 1 to 3
 .include ../cells/madix.spice
 .include common/pins.spice
+.include common/lo.spice
 
 vdd vdd 0 {vdd}
 .include common/tones.spice

@@ -13,14 +13,14 @@ rlop slop lop 50
 rlon slon lon 50
 vhold hold 0 0
 vhold_b hold_b 0 {vdd}
-xlo lop lon pair_gate_p pair_gate_n pair_tail nbias hold hold_b vdd 0 lo_buffer
+xlo lop lon pair_gate_p pair_gate_n pair_tail nbias hold hold_b vdd 0 vdd 0 lo_buffer
 
 * drawn cells, with the gate_n bias taken straight from vgb as test_mux passes it in normal mode
 xpair pair_gate_p pair_gate_n cml_p cml_n pair_tail vdd 0 lo_pair
 xcore rfp rfn cml_p cml_n gate_p gate_n vgb vgb sa sb ifc_p ifc_n vdd 0 mixer_core
 
 * bias and follower load as in the whole circuit
-xbias vgb nbias vdd 0 bias
+xbias vgb nbias vdd 0 vdd 0 bias
 xif ifc_p ifc_n ifp ifn nbias vdd 0 if_buffer
 cif ifp ifn 2p
 rif ifp ifn 10k

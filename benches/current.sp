@@ -1,6 +1,7 @@
 madix supply current in normal operation
 .include ../cells/madix.spice
 .include common/pins.spice
+.include common/lo.spice
 
 vdd vdd 0 {vdd}
 .include common/tones.spice

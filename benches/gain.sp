@@ -1,6 +1,7 @@
 madix channel-2 conversion gain with running and held tail current
 .include ../cells/madix.spice
 .include common/pins.spice
+.include common/lo.spice
 
 vdd vdd 0 {vdd}
 .include common/tones.spice

@@ -1,6 +1,7 @@
 madix differential input return loss with the lo at channel 2
 .include ../cells/madix.spice
 .include common/pins.spice
+.include common/lo.spice
 
 vdd vdd 0 {vdd}
 

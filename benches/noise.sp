@@ -1,7 +1,7 @@
 madix double-sideband noise figure estimate with the switches frozen
 vdd vdd 0 {vdd}
 
-xbias vgb nbias vdd 0 bias
+xbias vgb nbias vdd 0 vdd 0 bias
 xcore rfp rfn lop lon gate_p gate_n vgb vgb sa sb ifc_p ifc_n vdd 0 mixer_core
 xif ifc_p ifc_n ifp ifn nbias vdd 0 if_buffer
 

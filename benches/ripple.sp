@@ -1,6 +1,7 @@
 madix supply ripple rejection at channel 2
 .include ../cells/madix.spice
 .include common/pins.spice
+.include common/lo.spice
 
 .param flo=3.96e9 alo=0.447 arf=4m tdlo=0 tdrf=0
 .param testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9

@@ -1,6 +1,7 @@
 madix channel-2 gain after a 1 us supply ramp, 5 ps step throughout
 .include ../cells/madix.spice
 .include common/pins.spice
+.include common/lo.spice
 .include common/tones.spice
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

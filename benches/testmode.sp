@@ -1,6 +1,7 @@
 madix test-mode readings and the channel-2 gain they predict
 .include ../cells/madix.spice
 .include common/pins.spice
+.include common/lo.spice
 .include common/tones.spice
 
 vdd vdd 0 {vdd}

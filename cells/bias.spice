@@ -1,4 +1,4 @@
-.subckt bias vgb nbias vdd vss
+.subckt bias vgb nbias en en_b vdd vss
 
 * constant-gm core
 * xm1 has the replica's device and 4 um fingers at two thirds of its current density, so the quad gm follows 1/r_b
@@ -18,7 +18,11 @@ xm4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=2
 * start-up
 * while nbias is low the pull-up drives kick high and xsu3 pulls pgate down. once nbias is up,
 * xsu2 holds kick at ground and the pull-up is nearly off, so the circuit draws under 0.2 ua.
-xsu1 kick nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* in power-down nbias is held low, so the pull-up is cut at its source and kick is held low, both
+* released by the same en_b edge, which then starts the core as a power-up does
+xsuen pullup en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu1 kick nbias pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsuoff kick en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsu2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsu3 pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -36,5 +40,13 @@ xmpn nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=29 as=31
 xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcn1 nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcn2 nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* power-down
+* pgate at vdd turns every mirror off, and ngate, nbias and vgb are held at vss so that the quad,
+* the sinks and the lo buffer's reference carry nothing
+xpgoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xngoff ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnboff nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvgoff vgb en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias

@@ -1,4 +1,4 @@
-.subckt lo_buffer lo_in_p lo_in_n gate_p gate_n tail nbias hold hold_b vdd vss
+.subckt lo_buffer lo_in_p lo_in_n gate_p gate_n tail nbias hold hold_b en en_b vdd vss
 
 * input coupling, bottom plates on the pins
 xcin_p gate_p lo_in_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -39,7 +39,16 @@ xmdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.
 * a pair finger at the pair current density on 5 kohm, so the tail keeps about 0.3 V
 xmrcopy vb ota_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrep vb vb rep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrep rep vss vss sky130_fd_pr__res_high_po w=1.41 l=20.47
+xrrep rep rep_off vss sky130_fd_pr__res_high_po w=1.41 l=20.47
+* opens the replica in power-down, where vb sits at vdd; its 0.1 kohm adds about 6 mV to vb
+xrepen rep_off en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* power-down
+* hold is low in power-down, so the tail gate is held off here. vb goes to vdd, not vss, because with
+* vb at vss the lo on the pair gates would put about 2.4 v across their oxide against drains at vdd.
+xtgoff tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xotaoff ota_out en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvboff vb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lo_buffer

@@ -1,13 +1,14 @@
-.subckt madix RF_P RF_N LO_P LO_N IF_P IF_N TEST TSEL TPAD VDD VSS
+.subckt madix RF_P RF_N LO_P LO_N IF_P IF_N EN TEST TSEL TPAD VDD VSS
 
-* ngspice folds case, so the lo buffer outputs are cml_p and cml_n to keep them apart from LO_P and LO_N
+* ngspice folds case, so the lo buffer outputs are cml_p and cml_n to keep them apart from LO_P and LO_N,
+* and the buffered enable is awake to keep it apart from EN
 xcore RF_P RF_N cml_p cml_n gate_p gate_n vgb vgb_n sa sb ifc_p ifc_n VDD VSS mixer_core
-xlo LO_P LO_N lo_gate_p lo_gate_n lo_tail nbias hold hold_b VDD VSS lo_buffer
+xlo LO_P LO_N lo_gate_p lo_gate_n lo_tail nbias hold hold_b awake awake_b VDD VSS lo_buffer
 xpair lo_gate_p lo_gate_n cml_p cml_n lo_tail VDD VSS lo_pair
 xif ifc_p ifc_n IF_P IF_N nbias VDD VSS if_buffer
-xbias vgb nbias VDD VSS bias
-xmux vgb vgb_n gate_n ifc_p ifc_n TPAD TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_mux
-xctrl TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_ctrl
+xbias vgb nbias awake awake_b VDD VSS bias
+xmux vgb vgb_n gate_n ifc_p ifc_n TPAD EN TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_mux
+xctrl EN TEST TSEL awake awake_b hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_ctrl
 
 * estimated wire loads of the routes between blocks; the drawn core and pair carry their own extraction
 * rf pins: route from the pads to the coupling capacitors' bottom plates

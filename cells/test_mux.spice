@@ -1,8 +1,10 @@
-.subckt test_mux vgb vgb_n gate_n ifc_p ifc_n tpad test tsel hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b vdd vss
+.subckt test_mux vgb vgb_n gate_n ifc_p ifc_n tpad en test tsel hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b vdd vss
 
-* input pull-downs, about 100 kohm
+* input pull-downs, about 100 kohm on test and tsel
 xpdt test vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 xpds tsel vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* en takes about 140 kohm, so that a driver at 1.98 V with the resistors at their low corner sees at most 17 ua
+xpde en vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * gate_n bias, passed in normal mode and grounded in hold
 * both ends of the gate_n bias resistor sit at vss in hold, so vgb keeps its normal value

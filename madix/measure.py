@@ -69,5 +69,35 @@ def cpu_seconds(log):
     return analysis_times(log)[-1]
 
 
+def window_mean(time, values, start, stop):
+    """Time average over [start, stop], with the samples interpolated onto the window edges."""
+    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasurementError("time and values are not matching vectors")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
+        raise MeasurementError("non-finite sample in the waveform")
+    if not start < stop or time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"window [{start:g}, {stop:g}] is outside the waveform [{time[0]:g}, {time[-1]:g}]")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    samples = numpy.interp(grid, time, values)
+    return float(numpy.sum((samples[1:] + samples[:-1]) * numpy.diff(grid)) / 2 / (stop - start))
+
+
+def largest_oxide_voltage(time, devices, start, stop):
+    """(device terminal pair, volts): the largest gate-to-drain or gate-to-source magnitude in the window,
+    from {device: (gate, drain, source)} waveforms."""
+    time = numpy.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError(f"fewer than two samples in [{start:g}, {stop:g}]")
+    voltages = {}
+    for device, (gate, drain, source) in devices.items():
+        gate, drain, source = (numpy.asarray(wave, dtype=float)[inside] for wave in (gate, drain, source))
+        voltages[f"{device}_gd"] = float(numpy.max(numpy.abs(gate - drain)))
+        voltages[f"{device}_gs"] = float(numpy.max(numpy.abs(gate - source)))
+    return worst(voltages, lowest=False)
+
+
 def differential(waves, positive, negative):
     return numpy.asarray(waves[positive]) - numpy.asarray(waves[negative])

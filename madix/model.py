@@ -48,6 +48,7 @@ TRANSISTOR_DECK = """* model bench, transistor runs
 .include "{netlist}"
 .include "{root}/cells/madix.spice"
 .include "{root}/benches/common/pins.spice"
+.include "{root}/benches/common/lo.spice"
 .param flo={lo_hz} alo={lo_v} tdlo=0 testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 .param small=1 comp=0 pair=0
 
@@ -87,12 +88,14 @@ vlon slon 0 dc 0 sin(0 {{alo}} {{flo}} 0 0 180)
 rlop slop lop 50
 rlon slon lon 50
 vdd vdd 0 {vdd}
+.param enlevel=1
+ven en 0 {{{vdd}*enlevel}}
 
 {sources}
 
 cif ifp ifn 2p
 rif ifp ifn 10k
-nmix rfp rfn lop lon ifp ifn vdd 0 mixer
+nmix rfp rfn lop lon ifp ifn en vdd 0 mixer
 .model mixer madix {parameters}
 
 .control
@@ -105,6 +108,12 @@ alterparam pair=1
 reset
 tran 5p {two_tone_stop} 0 5p
 write model_two_tone.raw v(ifp) v(ifn) v(rfp) v(rfn) v(srfp) v(srfn)
+alterparam pair=0
+alterparam small=1
+alterparam enlevel=0
+reset
+tran 5p {small_stop} 0 5p
+write model_asleep.raw v(ifp) v(ifn)
 rusage time
 .endc
 .end
@@ -383,6 +392,17 @@ def transistor_runs(folder, header, netlist):
     return log, finite(sink_vdsat, "sink_vdsat_v")
 
 
+def asleep_output(waves):
+    """Peak differential output and mean common mode of the model with en low, over the gain window."""
+    time = vector(waves, "time")
+    inside = (time >= plan.SETTLE_S) & (time <= plan.SETTLE_S + plan.WINDOW_S)
+    if inside.sum() < 2:
+        raise MeasurementError("the power-down run does not reach the gain window")
+    positive, negative = vector(waves, "v(ifp)")[inside], vector(waves, "v(ifn)")[inside]
+    return {"peak_v": float(numpy.max(numpy.abs(positive - negative))),
+            "common_v": float(numpy.mean((positive + negative) / 2))}
+
+
 def model_run(folder, parameters, vdd):
     text = MODEL_DECK.format(
         lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, vdd=vdd, sources=model_sources(MODEL_TWO_TONE_DBM),
@@ -413,12 +433,15 @@ def main():
     model_gain = worst({f"{tone:g}": gain for tone, gain in gains.items()})[1]
     transistor_gain = worst({f"{tone:g}": gain for tone, gain in small["gains_db"].items()})[1]
     intercepts = two_tone(read(folder / "model_two_tone.raw"), MODEL_TWO_TONE_DBM)
+    asleep = asleep_output(read(folder / "model_asleep.raw"))
 
     # figures of the model
     emit("iip3_dbm", intercepts["iip3_dbm"])
     emit("iip2_dbm", intercepts["iip2_dbm"])
     emit("cg_model_db", model_gain)
     emit("cg_error_db", abs(model_gain - transistor_gain))
+    emit("asleep_if_uv", 1e6 * asleep["peak_v"])
+    emit("asleep_if_cm_v", asleep["common_v"])
 
     # transistor runs
     emit("cg_transistor_db", transistor_gain)

@@ -14,6 +14,10 @@ STARTUP_QUIET_S = 50e-9
 
 ISOLATION_SETTLE_S = 30e-9
 ISOLATION_WINDOW_S = 50e-9
+# rf tone 140 MHz above the lo, on the window's 20 MHz grid and clear of every lo harmonic
+ISOLATION_RF_HZ = 4.1e9
+# lo power available from its source
+ISOLATION_LO_DBM = 0.0
 
 RIPPLE_HZ = 1e6
 RIPPLE_V = 0.01
@@ -22,3 +26,9 @@ RIPPLE_SETTLE_S = 300e-9
 RIPPLE_WINDOW_S = 1e-6
 
 REFERENCE_OHM = 100.0
+
+# power-down: supply current and pair oxide voltage with the lo running, and the gain once en has risen
+POWERDOWN_SETTLE_S = 30e-9
+POWERDOWN_WINDOW_S = 50e-9
+ENABLE_EDGE_S = 50e-9
+WAKEUP_DELAY_S = 1e-6

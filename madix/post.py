@@ -4,12 +4,16 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
+
 from madix import plan
 from madix.errors import MeasurementError, exit_on_error
 from madix.figures import db20, emit, worst
-from madix.measure import conversion_gains, cpu_seconds, differential, lowest_gain, return_losses
+from madix.hop import settling_figures, total_cpu_seconds
+from madix.measure import (conversion_gains, cpu_seconds, differential, largest_oxide_voltage, lowest_gain, return_losses,
+                           window_mean)
 from madix.rawfile import read
-from madix.spectrum import phasor
+from madix.spectrum import phasor, phasors
 from madix.testmode import predict_gain_db
 
 
@@ -43,8 +47,20 @@ def channels(folder):
     emit("cg_min_db", worst({f"ch{channel}": gain for channel, gain in gains.items()})[1])
 
 
+def if_common_mode(path, lo_hz, start=plan.SETTLE_S):
+    """Amplitudes of the if pins' common mode at the lo and at twice the lo."""
+    waves = read(path, ["time", "v(ifp)", "v(ifn)"])
+    common = (numpy.asarray(waves["v(ifp)"]) + numpy.asarray(waves["v(ifn)"])) / 2
+    at_lo, at_twice = phasors(waves["time"], common, [lo_hz, 2 * lo_hz], start, start + plan.WINDOW_S)
+    return abs(at_lo), abs(at_twice)
+
+
 def gain(folder):
     emit("cg_min_db", gain_window(folder / "gain.raw", plan.LO_HZ[2]))
+    at_lo, at_twice = if_common_mode(folder / "gain.raw", plan.LO_HZ[2])
+    emit("if_cm_lo_mv", 1e3 * at_lo)
+    emit("if_cm_2lo_mv", 1e3 * at_twice)
+    emit("if_cm_ripple_mv", 1e3 * max(at_lo, at_twice))
 
 
 def match(folder):
@@ -60,7 +76,8 @@ def match(folder):
 
 
 def isolation(folder):
-    waves = read(folder / "isolation.raw", ["time", "v(lop)", "v(lon)", "v(ifp)", "v(ifn)", "v(xdut.gate_p)", "v(xdut.gate_n)"])
+    waves = read(folder / "isolation.raw", ["time", "v(lop)", "v(lon)", "v(srfp)", "v(srfn)", "v(rfp)", "v(rfn)",
+                                            "v(ifp)", "v(ifn)", "v(xdut.gate_p)", "v(xdut.gate_n)"])
     lo_hz, start = plan.LO_HZ[2], plan.ISOLATION_SETTLE_S
     stop = start + plan.ISOLATION_WINDOW_S
     pins = abs(phasor(waves["time"], differential(waves, "v(lop)", "v(lon)"), lo_hz, start, stop))
@@ -71,6 +88,37 @@ def isolation(folder):
     emit("lo_pin_v", pins)
     emit("gate_amp_v", gates / 2)
     emit("lo_if_db", db20(pins / leak))
+
+    # lo and rf tone at the rf pins, rf tone and offset at the if pins
+    time, rf_hz = waves["time"], plan.ISOLATION_RF_HZ
+    sources = differential(waves, "v(srfp)", "v(srfn)")
+    # the pins carry a little of every tone, so the tone is checked where it is sent
+    if tone(time, sources, rf_hz, start, stop, "no rf tone at the rf sources") < 0.9 * abs(sources).max():
+        raise MeasurementError(f"the rf sources carry more than a tone at {rf_hz / 1e6:g} MHz")
+    incoming = differential(waves, "v(rfp)", "v(rfn)")
+    output = differential(waves, "v(ifp)", "v(ifn)")
+    lo_rf = tone(time, incoming, lo_hz, start, stop, "no lo across the rf pins")
+    rf = tone(time, incoming, rf_hz, start, stop, "no rf tone across the rf pins")
+    rf_if = tone(time, output, rf_hz, start, stop, "no rf tone at the if output at all, which no circuit gives")
+    emit("lo_rf_db", plan.ISOLATION_LO_DBM - dbm(lo_rf, plan.REFERENCE_OHM))
+    # the switch sources follow the higher gate, so the rf pins carry a large common mode at 2 flo, printed only
+    emit("rf_cm_2lo_v", abs(phasor(time, (waves["v(rfp)"] + waves["v(rfn)"]) / 2, 2 * lo_hz, start, stop)))
+    emit("rf_if_db", db20(rf / rf_if))
+    emit("if_offset_mv", 1e3 * window_mean(time, output, start, stop))
+
+
+def tone(time, values, frequency, start, stop, missing, floor=1e-9):
+    """Phasor magnitude at frequency. A tone under floor times the record's largest sample is missing,
+    which is far below the simulator's error and far above the rounding of the transform."""
+    amplitude = abs(phasor(time, values, frequency, start, stop))
+    if amplitude <= floor * abs(values).max():
+        raise MeasurementError(f"{missing} at {frequency / 1e6:g} MHz")
+    return amplitude
+
+
+def dbm(peak, ohm):
+    """Power of a sine of peak volts into ohm, in dBm."""
+    return db20(peak / math.sqrt(2 * ohm * 1e-3))
 
 
 def ripple(folder):
@@ -125,12 +173,51 @@ def testmode(folder):
     emit("cg_error_db", abs(predicted - measured))
 
 
+def powerdown(folder):
+    names = ["time", "i(vdd)", "v(vdd)", "v(ifp)", "v(ifn)", "v(xdut.lo_gate_p)", "v(xdut.lo_gate_n)", "v(xdut.cml_p)",
+             "v(xdut.cml_n)", "v(xdut.lo_tail)"]
+    waves = read(folder / "powerdown.raw", names)
+    start = plan.POWERDOWN_SETTLE_S
+    stop = start + plan.POWERDOWN_WINDOW_S
+    # the source's branch current flows into its positive node, so the supply delivers its negative
+    emit("idd_ua", -1e6 * window_mean(waves["time"], waves["i(vdd)"], start, stop))
+    common = (numpy.asarray(waves["v(ifp)"]) + numpy.asarray(waves["v(ifn)"])) / 2
+    emit("if_off_below_vdd_v", window_mean(waves["time"], numpy.asarray(waves["v(vdd)"]) - common, start, stop))
+
+    # lo_pair: xm_p drives cml_n from lo_gate_p and xm_n drives cml_p from lo_gate_n, both on lo_tail
+    pair = {"xm_p": (waves["v(xdut.lo_gate_p)"], waves["v(xdut.cml_n)"], waves["v(xdut.lo_tail)"]),
+            "xm_n": (waves["v(xdut.lo_gate_n)"], waves["v(xdut.cml_p)"], waves["v(xdut.lo_tail)"])}
+    terminals, volts = largest_oxide_voltage(waves["time"], pair, start, stop)
+    emit("pair_oxide_v", volts)
+    print(f"the largest pair oxide voltage is {terminals}", file=sys.stderr)
+
+
+def wakeup(folder):
+    after = plan.ENABLE_EDGE_S + plan.WAKEUP_DELAY_S
+    woken = gain_window(folder / "wakeup.raw", plan.LO_HZ[2], after)
+    settled = gain_window(folder / "awake.raw", plan.LO_HZ[2])
+    emit("cg_woken_db", woken)
+    emit("cg_settled_db", settled)
+    emit("cg_error_db", abs(woken - settled))
+
+    # en's pull-down, from the enable source in the run with en high throughout
+    waves = read(folder / "awake.raw", ["time", "i(ven)"])
+    emit("en_pulldown_ua", -1e6 * window_mean(waves["time"], waves["i(ven)"], plan.SETTLE_S, plan.SETTLE_S + plan.WINDOW_S))
+
+
 def startup_fine(folder):
     emit("cg_1us_db", gain_window(folder / "startup_1us.raw", plan.LO_HZ[2], 1e-6 + plan.STARTUP_QUIET_S + plan.SETTLE_S))
 
 
+def hop(folder):
+    for name, value in settling_figures(folder).items():
+        emit(name, value)
+    emit("cpu_total_s", total_cpu_seconds(folder))
+
+
 BENCHES = {"channels": channels, "gain": gain, "match": match, "isolation": isolation, "ripple": ripple,
-           "testmode": testmode, "startup_fine": startup_fine}
+           "testmode": testmode, "startup_fine": startup_fine, "powerdown": powerdown, "wakeup": wakeup,
+           "hop": hop}
 
 
 def main(arguments):

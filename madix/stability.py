@@ -197,6 +197,7 @@ def deck(header, netlist, placed, breaks=BREAKS):
         f'.include "{netlist}"',
         f'.include "{ROOT}/cells/madix.spice"',
         f'.include "{ROOT}/benches/common/pins.spice"',
+        f'.include "{ROOT}/benches/common/lo.spice"',
         f'.include "{ROOT}/benches/common/tones.spice"',
         ".param flo=3.96e9 alo=0 arf=0 tdlo=0 tdrf=0 testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9",
         ".param " + " ".join(f"{kind}ac_{cut.loop}=0" for cut in breaks for kind in "vi"),

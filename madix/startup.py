@@ -21,6 +21,7 @@ COMMON = """.include "{header}"
 .include "{netlist}"
 .include "{root}/cells/madix.spice"
 .include "{root}/benches/common/pins.spice"
+.include "{root}/benches/common/lo.spice"
 .include "{root}/benches/common/tones.spice"
 .param flo={flo} tdlo=0 tdrf=0 testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 """

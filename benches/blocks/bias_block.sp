@@ -4,7 +4,7 @@ bias block testbench
 .param tramp=1u
 
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-xdut vgb nbias vdd 0 bias
+xdut vgb nbias vdd 0 vdd 0 bias
 
 * quad gate feeds
 xrg1 vgb g1 0 sky130_fd_pr__res_high_po w=0.35 l=14.1

@@ -12,7 +12,7 @@ vdd_bias vdd_bias 0 {vdd}
 vhold hold 0 {hold*vdd}
 vhold_b hold_b 0 {(1-hold)*vdd}
 
-xbias vgb nbias vdd_bias 0 bias
+xbias vgb nbias vdd_bias 0 vdd_bias 0 bias
 
 * 0 dBm available from 100 ohm differential
 vsrc_p src_p 0 sin(0 0.447 {flo})
@@ -20,7 +20,7 @@ vsrc_n src_n 0 sin(0 0.447 {flo} 0 0 180)
 rsrc_p src_p lo_in_p 50
 rsrc_n src_n lo_in_n 50
 
-xdut lo_in_p lo_in_n pair_p pair_n tail nbias hold hold_b vdd 0 lo_buffer
+xdut lo_in_p lo_in_n pair_p pair_n tail nbias hold hold_b vdd 0 vdd 0 lo_buffer
 xpair pair_p pair_n lo_p lo_n tail vdd 0 lo_pair
 
 * mixer_core gate load
