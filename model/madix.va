@@ -29,7 +29,7 @@ module madix(rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, vdd, vss);
     // enable, with its pull-down, and the outputs' level below vdd in power-down
     parameter real ren = 140e3 from (0:inf);
     parameter real ven = 0.05 from (0:inf);
-    parameter real voff = 0.45;
+    parameter real voff = 0.07;
 
     real on, x, s, y;
 
