@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from madix import model, plan
+from madix import hop, model, plan
 from madix.figures import db20
 from madix.measure import conversion_gains, differential, return_losses
 from madix.rawfile import read
@@ -97,6 +97,50 @@ def two_tone_curves(run, out, corners=("tt", "ss_cold")):
     figure.savefig(out / "two_tone.png")
 
 
+def wakeup_curves(run, out, corners=("tt", "ss_hot")):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in corners:
+        waves = read(run / "spec" / "wakeup" / corner / "wakeup.raw")
+        time = numpy.asarray(waves["time"])
+        output = differential(waves, "v(ifp)", "v(ifn)")
+        # a 1 ns average takes the lo residue off the if tones
+        grid = numpy.arange(time[0], time[-1], 0.25e-9)
+        smooth = numpy.convolve(numpy.interp(grid, time, output), numpy.ones(4) / 4, mode="same")
+        axes.plot(1e9 * grid, 1e3 * smooth, linewidth=0.6, label=corner)
+    axes.axvline(1e9 * plan.ENABLE_EDGE_S, color="black", linewidth=0.8)
+    axes.axvline(1e9 * (plan.ENABLE_EDGE_S + plan.WAKEUP_DELAY_S), color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("time (ns), EN rises at the solid line")
+    axes.set_ylabel("differential IF output (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right", title="gain window from the dashed line", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "wakeup.png")
+
+
+def hop_curves(run, out, corners=CORNERS):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in corners:
+        folder = run / "spec" / "hop" / corner
+        for (first, final), style in zip(hop.HOPS, ("-", "--")):
+            steady_time, steady = hop.if_output(folder / hop.steady_file(final))
+            amplitude = hop.if_amplitude(steady_time, steady)
+            hop_time, hopped = hop.if_output(folder / hop.hop_file(first, final))
+            grid, steady = hop.resampled(steady_time, steady, hop.HOP_S, hop.HOP_S + hop.WINDOW_STOP_S)
+            _, hopped = hop.resampled(hop_time, hopped, hop.HOP_S, hop.HOP_S + hop.WINDOW_STOP_S)
+            error = numpy.maximum(numpy.abs(hopped - steady) / amplitude, 1e-6)
+            axes.plot(1e9 * (grid - hop.HOP_S), 20 * numpy.log10(error), linewidth=0.6, linestyle=style,
+                      color=f"C{CORNERS.index(corner)}", label=f"{corner}" if first == 1 else None)
+    axes.axvline(1e9 * hop.WINDOW_START_S, color="black", linewidth=0.8)
+    axes.axhline(-20, color="black", linewidth=0.8)
+    axes.set_xlabel("time after the hop (ns)")
+    axes.set_ylabel("difference from steady (dB of the IF tone)")
+    axes.set_ylim(-100, 0)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right", title="solid 1 to 3, dashed 3 to 1", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "hop.png")
+
+
 def main(arguments):
     run = Path(arguments[0] if arguments else "build/signoff/madix")
     out = Path(__file__).resolve().parent / "plots"
@@ -104,6 +148,8 @@ def main(arguments):
     gain_curves(run, out)
     match_curves(run, out)
     two_tone_curves(run, out)
+    wakeup_curves(run, out)
+    hop_curves(run, out)
 
 
 if __name__ == "__main__":

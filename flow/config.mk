@@ -22,8 +22,9 @@ export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.4
 
 # port buffering picks a delay cell (clkdlybuf4s15_1) by default, which switches the test_mux gates
-# slowly, so a plain buffer is named
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# slowly, so a plain buffer is named. Only the inputs are buffered: the outputs drive a few switch gates
+# of some 10 fF each, and every cell costs the analog benches as much time as a transistor of the mixer.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 
 # fixed router seed, so that a rerun gives the same netlist
 export OR_SEED = 7

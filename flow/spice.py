@@ -26,6 +26,7 @@ def read_netlist(text):
         raise NetlistError(f"module ports {ports} differ from {PORTS}")
 
     instances = []
+    aliases = {}
     for statement in body.split(";"):
         statement = " ".join(statement.split())
         if not statement:
@@ -34,6 +35,20 @@ def read_netlist(text):
         if keyword in ("input", "output", "wire"):
             if "[" in statement:
                 raise NetlistError(f"bus declaration not handled: {statement}")
+            continue
+
+        # an output port driven straight from an internal net takes that net's place, since SPICE
+        # has no element that joins two names
+        if keyword == "assign":
+            match = re.fullmatch(rf"assign ({IDENTIFIER}) = ({IDENTIFIER})", statement)
+            if not match:
+                raise NetlistError(f"statement not handled: {statement}")
+            port, net = match.groups()
+            if port not in ports or net in ports:
+                raise NetlistError(f"{statement} does not join an output port to an internal net")
+            if net in aliases:
+                raise NetlistError(f"{net} drives both {aliases[net]} and {port}")
+            aliases[net] = port
             continue
         match = re.fullmatch(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)", statement)
         if not match:
@@ -48,7 +63,7 @@ def read_netlist(text):
                 raise NetlistError(f"pin {pin.group(1)} of {name} is left open")
             pins[pin.group(1)] = pin.group(2)
         instances.append((cell, name, pins))
-    return instances
+    return [(cell, name, {pin: aliases.get(net, net) for pin, net in pins.items()}) for cell, name, pins in instances]
 
 
 def generate(netlist_text, kit_text):

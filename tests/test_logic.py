@@ -134,6 +134,24 @@ def test_spice_known_answer():
     ]
 
 
+def test_spice_output_port_takes_the_internal_net_it_is_assigned():
+    # the input buffer drives an internal net, and the output port awake is assigned from it
+    netlist = NETLIST.replace(".X(awake)", ".X(net2)").replace(" wire net1;", " wire net1;\n assign awake = net2;")
+    lines = generate(netlist, KIT).splitlines()
+    assert "xinput1 en vss vss vdd vdd awake sky130_fd_sc_hd__buf_2" in lines
+    assert not any("net2" in line for line in lines)
+
+
+@pytest.mark.parametrize("netlist", [
+    NETLIST.replace(" wire net1;", " wire net1;\n assign awake = net1;\n assign awake_b = net1;"),
+    NETLIST.replace(" wire net1;", " wire net1;\n assign net1 = awake;"),
+    NETLIST.replace(" wire net1;", " wire net1;\n assign awake = ~net1;"),
+])
+def test_spice_assign_not_handled(netlist):
+    with pytest.raises(NetlistError):
+        generate(netlist, KIT)
+
+
 @pytest.mark.parametrize("netlist", [
     NETLIST.replace("sky130_fd_sc_hd__nor2b_1", "sky130_fd_sc_hd__nor2b_4"),
     NETLIST.replace(".B_N(test),", ""),
