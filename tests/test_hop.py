@@ -5,6 +5,7 @@ import pytest
 
 from madix import hop, post
 from madix.errors import MeasurementError
+from rawfiles import write_raw
 
 HOP_S = hop.HOP_S
 START = HOP_S + hop.WINDOW_START_S
@@ -30,15 +31,6 @@ def decay(time, height, tau=3e-9):
 
 def pulse(time, at, height, width=50e-12):
     return height * numpy.clip(1 - numpy.abs(time - at) / width, 0, None)
-
-
-def write_raw(path, time, vectors):
-    names = ["time", *vectors]
-    lines = ["Title: hop test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    table = numpy.column_stack([time, *vectors.values()]).astype("<f8")
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
 
 
 def write_if(path, time, differential):

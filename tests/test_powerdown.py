@@ -5,21 +5,13 @@ import pytest
 
 from madix import measure, model, plan, post
 from madix.errors import MeasurementError
+from rawfiles import write_raw
 
 LO_HZ = plan.LO_HZ[2]
 
 
 def grid(stop, step=5e-12):
     return numpy.arange(0, stop + step / 2, step)
-
-
-def write_raw(path, time, vectors):
-    names = ["time", *vectors]
-    lines = ["Title: power-down test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    table = numpy.column_stack([time, *vectors.values()]).astype("<f8")
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
 
 
 # window mean
