@@ -23,6 +23,9 @@ Pins
    * - IF_P, IF_N
      - output
      - baseband into 2 pF and 10 kohm differential, common mode 0.35 to 0.81 V over the corners and crossings
+   * - EN
+     - input
+     - enable, active high, pulled down inside by about 140 kohm; low or floating powers Madix down
    * - TEST
      - input
      - test mode when high, pulled down inside by about 100 kohm
@@ -44,7 +47,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-Every value in this section comes from the whole ``.ci/run`` at commit 1f81d9c (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
+Every value in this section comes from the whole ``.ci/run`` in a fresh clone of commit a95d2fe (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -58,94 +61,136 @@ Every value in this section comes from the whole ``.ci/run`` at commit 1f81d9c (
      - Bench
    * - Conversion gain, channel 2 (dB)
      - at least 0
-     - 6.65
-     - 7.25
-     - 6.41
-     - 7.25
+     - 6.24
+     - 6.64
+     - 5.72
+     - 7.01
      - gain
    * - Conversion gain, channels 1 to 3 (dB)
      - at least 0
-     - 6.63
-     - 7.25
-     - 6.37
-     - 7.20
+     - 6.22
+     - 6.64
+     - 5.70
+     - 6.94
      - channels
    * - Differential return loss, 3.1 to 4.9 GHz (dB)
      - at least 10
-     - 12.22
-     - 11.92
-     - 11.40
+     - 12.32
+     - 12.24
      - 11.81
+     - 11.45
      - match
    * - Return loss of the drawn core alone (dB)
      - at least 10
-     - 12.19
-     - 11.89
-     - 11.34
-     - 11.81
+     - 12.28
+     - 12.20
+     - 11.76
+     - 11.43
      - core_match
    * - Gain after a supply ramp, worst of 1 us and 100 us (dB)
      - at least 0
+     - 6.23
      - 6.64
-     - 7.25
-     - 6.40
-     - 7.25
+     - 5.71
+     - 7.01
      - startup
    * - Lowest phase margin of the feedback loops (degrees)
      - at least 45
-     - 57.6
-     - 56.3
-     - 57.1
-     - 58.9
+     - 57.7
+     - 56.4
+     - 57.2
+     - 59.0
      - stability
    * - Test-mode prediction error (dB)
      - at most 1.5
+     - 0.12
+     - 0.12
      - 0.04
-     - 0.13
-     - 0.16
-     - 0.03
+     - 0.21
      - testmode
    * - IIP3, tones at 4,060 and 4,080 MHz, LO at 3,960 MHz, per-tone available power (dBm), model
      - at least -10
-     - 5.27
-     - 3.40
-     - 3.49
-     - 5.65
+     - 5.53
+     - 3.62
+     - 4.00
+     - 5.99
      - model
    * - Model less transistors, channel-2 conversion gain (dB), model
      - at most 1
-     - 0.009
-     - 0.010
-     - 0.010
-     - 0.014
+     - 0.017
+     - 0.019
+     - 0.021
+     - 0.013
      - model
    * - IIP2 without mismatch (dBm), model
      - (judged under mismatch)
-     - 55.1
-     - 54.7
-     - 54.3
-     - 56.3
+     - 57.2
+     - 55.9
+     - 55.7
+     - 63.0
      - model
    * - DSB noise figure, estimate from .noise with the switches frozen (dB)
      - at most 20 (stretch)
-     - 9.32
-     - 8.42
-     - 11.05
-     - 7.30
+     - 13.36
+     - 13.01
+     - 16.26
+     - 10.05
      - noise
+   * - IF pins' common mode at 2 fLO, and at fLO (mV)
+     - at most 15
+     - 5.6, 1.4
+     - 3.9, 1.9
+     - 3.3, 0.9
+     - 10.0, 1.8
+     - gain
+   * - IF difference after a hop between channels 1 and 3, worse direction (dB of the IF tone)
+     - at most -20
+     - -69.1
+     - -64.1
+     - -59.6
+     - -77.7
+     - hop
+   * - Gain 1 us after EN rises, less the gain with EN high throughout (dB)
+     - at most 0.5
+     - 0.006
+     - 0.007
+     - 0.006
+     - 0.006
+     - wakeup
+   * - Supply current with EN low and the LO running (uA)
+     - at most 1 at tt
+     - 0.097
+     - 0.104
+     - 0.157
+     - 0.085
+     - powerdown
+   * - Largest gate-to-drain or gate-to-source voltage of the LO pair with EN low (V)
+     - at most 1.98
+     - 0.669
+     - 0.765
+     - 0.659
+     - 0.697
+     - powerdown
+   * - EN pull-down current with EN high (uA)
+     - at most 20
+     - 11.98
+     - 10.08
+     - 9.48
+     - 15.38
+     - wakeup
    * - LO amplitude at the quad gates, channels 1 to 3 (V peak)
      - 0.28 to 0.42 (budget)
-     - 0.332 to 0.360
+     - 0.332 to 0.361
      - 0.340 to 0.373
-     - 0.310 to 0.343
+     - 0.310 to 0.344
      - 0.354 to 0.377
      - channels
    * - Running tail current a side (mA)
      -
-     - 1.90
+     - 1.91
      - 1.50
      - 1.68
-     - 2.23
+     - 2.24
      - gain
    * - Switch drain-source voltage, running (V)
      - at least 0.5 (budget)
@@ -163,10 +208,10 @@ Every value in this section comes from the whole ``.ci/run`` at commit 1f81d9c (
      - gain
    * - Sink drain voltage above vdsat at the signal's trough (V)
      - above 0
-     - 0.302
-     - 0.183
-     - 0.082
-     - 0.535
+     - 0.368
+     - 0.252
+     - 0.134
+     - 0.608
      - gain
 
 At the typical corner only:
@@ -180,30 +225,75 @@ At the typical corner only:
      - Bench
    * - Supply current, LO at channel 2 (mA)
      - at most 20
-     - 13.55
+     - 13.57
      - current
    * - LO-to-IF isolation, worst of 16 mismatch samples (dB)
      - at least 40
-     - 65.0
+     - 76.0
+     - isolation
+   * - LO-to-RF isolation, 0 dBm available against the LO power across the RF pins, worst of 16 mismatch samples (dB)
+     - at least 45
+     - 48.9
+     - isolation
+   * - RF-to-IF isolation, RF tone at 4,100 MHz, worst of 16 mismatch samples (dB)
+     - at least 46.3
+     - 54.6
      - isolation
    * - Rejection of a 10 mV, 1 MHz supply ripple, worst of 16 mismatch samples (dB)
      - at least 30
-     - 62.2
+     - 62.0
      - ripple
    * - Test-mode prediction error, worst of 16 mismatch samples (dB)
      - at most 1.5
-     - 0.25
+     - 0.40
      - testmode
    * - IIP2, worst of 16 mismatch samples (dBm), model
      - at least 30 (stretch)
-     - 49.1
+     - 48.8
      - model
+   * - Supply current with EN low, fast transistors and low resistors at 85 C and 1.98 V (uA)
+     - at most 10
+     - 0.634
+     - powerdown
    * - LO voltage at the pins (V peak differential)
      -
      - 0.881
      - isolation
 
-The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.75 dB, the return loss 12.07 dB and the test-mode prediction error 0.65 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.15 dB.
+The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF isolation is the differential LO phasor across the RF pins taken as power into the 100 ohm termination. The RF pins also carry 35.7 to 41.9 mV of common mode at 2 fLO, because the source nodes follow the higher gate, and that common mode is not counted as leakage. The IF offset is the differential DC at the IF pins with the LO running. It has no limit, and the baseband must take it. The worst LO-to-RF samples are those with the largest IF offset, because the switches' threshold mismatch sets both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Best
+     - Mean
+     - Sigma
+   * - LO-to-RF isolation (dB)
+     - 48.9
+     - 57.9
+     - 55.3
+     - 3.0
+   * - RF-to-IF isolation (dB)
+     - 54.6
+     - 65.4
+     - 59.9
+     - 3.3
+   * - LO-to-IF isolation (dB)
+     - 76.0
+     - 82.1
+     - 79.7
+     - 2.1
+   * - IF DC offset (mV)
+     - -3.0 and +7.9 (extremes)
+     -
+     - +1.2
+     - 3.1
+
+The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.53 dB, the return loss 11.97 dB and the test-mode prediction error 0.38 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.16 dB.
+
+The noise estimate rose from 7.3 to 11.1 dB (CI at 1f81d9c, before the IF common-mode filter) to 10.1 to 16.3 dB. The estimate reads the frozen circuit's output at the RF frequencies (3.98 to 4.22 GHz), where the filter's 2 pF on each IF pin attenuates the frozen gain while the followers' own noise still reaches the output, so it now counts the filter against the mixer, although in the running mixer the signal leaves at baseband. No run separated that effect from the filter's real one, and no periodic noise analysis was run.
 
 .. image:: plots/conversion_gain.png
 
@@ -320,11 +410,11 @@ Both cells are clean in Magic's DRC and the kit's KLayout deck and match their s
 Test mode
 ---------
 
-With TEST high the LO buffer tail is turned off and the lo_n gates of the quad are grounded, so one switch of each half conducts the tail current set by the gate-bias replica, whether or not an LO is applied. Each load then carries one held tail current, and the core IF common mode is VDD minus that current times R_L. TSEL selects what reaches TPAD. Low connects the drain of a test replica, which is one sixth of one half of the quad on the same gate bias (16/0.15 um in four 4 um fingers over two 3 kohm tail units in parallel, about 240 uA at tt). High connects the midpoint of two 22.4 kohm sense resistors across the core IF nodes, each made of eight load units in series. In normal mode both transmission gates are off and the replica draws no current.
+With EN and TEST high the LO buffer tail is turned off and the lo_n gates of the quad are grounded, so one switch of each half conducts the tail current set by the gate-bias replica, whether or not an LO is applied. Each load then carries one held tail current, and the core IF common mode is VDD minus that current times R_L. TSEL selects what reaches TPAD. Low connects the drain of a test replica, which is one sixth of one half of the quad on the same gate bias (16/0.15 um in four 4 um fingers over two 3 kohm tail units in parallel, about 240 uA at tt). High connects the midpoint of two 22.4 kohm sense resistors across the core IF nodes, each made of eight load units in series. In normal mode both transmission gates are off and the replica draws no current.
 
 Tester procedure:
 
-1. Apply VDD with TEST high. No LO or RF is needed.
+1. Apply VDD with EN and TEST high. No LO or RF is needed.
 2. With TSEL high, read TPAD with a high-impedance voltmeter. This is V_cm.
 3. With TSEL low, force TPAD to V_cm and read the current that flows into it. This is I_rep.
 4. Compute the predicted channel-2 conversion gain in dB, with T the test temperature in kelvin::
@@ -332,7 +422,7 @@ Tester procedure:
       G = c0 + 20 log10((VDD - V_cm) / 1 V) - 10 log10(I_rep / 240 uA)
           + c1 * 20 log10(T / 300.15 K) + c2 * (VDD - 1.8 V)
 
-   with c0 = 15.3945 dB, c1 = -0.640428 and c2 = 1.90231 dB/V.
+   with c0 = 14.9015 dB, c1 = -0.674195 and c2 = 1.56133 dB/V.
 
 The conversion gain goes as (2/pi)(gm + gmb) R_L times the losses after the core, which is gm/I times I R_L. The readings enter with fixed weights, and three constants are fitted.
 
@@ -358,7 +448,95 @@ The conversion gain goes as (2/pi)(gm + gmb) R_L times the losses after the core
      - fitted
      - a low supply takes the running switches and the followers toward triode
 
-No constant is adjusted per part. The constants are fitted by ``python3 -m madix.fit_testmode`` over ten transistor-level points on the extracted core: the four corners, each also at the other end of the supply range, and two corners with the passives against the transistors. The fitted points lie within 0.31 dB of the simulated gain, and six points left out of the fit within 0.65 dB (``python3 -m madix.fit_testmode --check``, at commit 9895337).
+No constant is adjusted per part. The constants are fitted by ``python3 -m madix.fit_testmode`` over ten transistor-level points on the extracted core: the four corners, each also at the other end of the supply range, and two corners with the passives against the transistors. The constants were refitted at commit 18aed10, after the IF common-mode filter took about 0.4 dB from the gain, and written into ``madix/testmode_constants.py`` (commit dbe9b83). The fitted points lie within 0.311 dB of the simulated gain. Six points left out of the fit lie within 0.579 dB (``python3 -m madix.fit_testmode --check`` at commit dbe9b83, with fast transistors and high passives at 85 C and 1.62 V the worst): fast at 85 C and 1.62 V, typical at -40 C and 85 C, slow with low passives at -40 C, and fast with high passives at 85 C and 1.62 V and at -40 C and 1.62 V.
+
+Power-down
+----------
+
+EN low powers Madix down, and a floating EN is pulled low inside. The test controller then holds every select and hold off, whatever TEST and TSEL are, so TPAD is isolated, and drives awake low to the analog blocks. The bias block holds the gate of its pfet mirrors at VDD and its core, nbias and vgb at VSS, so the quad, the follower sinks and the LO buffer's reference carry no current. Its start-up pull-up is cut at its source and its output held low, and both are released by the same edge. The LO buffer holds its tail gate at VSS, and its amplifier output and the pair's gate bias at VDD. The pair's gates then sit at VDD with the LO on them, against drains that the loads hold at VDD, which keeps the LO off the gate oxide. mixer_core and lo_pair are not changed.
+
+EN can rise and fall at any time, with or without LO and RF. The bias starts from the EN edge as it does from a supply ramp, and the channel-2 gain taken from 1 us after the edge is within the figure below of the gain with EN high throughout. The EN pull-down draws no current with EN low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (CI at a95d2fe)
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - VDD current with EN low, LO at 0 dBm, RF pins terminated, TEST and TSEL low (uA)
+     - at most 1 at tt
+     - 0.097
+     - 0.104
+     - 0.157
+     - 0.085
+   * - The same at fast transistors, low resistors, 85 C and 1.98 V (uA)
+     - at most 10
+     -
+     -
+     -
+     - 0.634
+   * - Largest gate-to-drain or gate-to-source voltage of the LO pair with EN low (V)
+     - at most 1.98
+     - 0.669
+     - 0.765
+     - 0.659
+     - 0.697
+   * - IF pins' level below VDD with EN low (V)
+     -
+     - 0.072
+     - 0.253
+     - 0.106
+     - 0.129
+   * - Channel-2 gain from 1 us after EN rises, less the gain with EN high throughout (dB)
+     - at most 0.5
+     - 0.006
+     - 0.007
+     - 0.006
+     - 0.006
+   * - EN pull-down current with EN high (uA)
+     - at most 20
+     - 11.98
+     - 10.08
+     - 9.48
+     - 15.38
+
+The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and the IF output appears within about 100 ns of the edge (plot below, drawn from the same run). The start-up fault startup_cut_on_en, which puts the start-up's series pfet on en in place of en_b, draws 2.88 uA in power-down at tt and is caught by the powerdown_current row.
+
+.. image:: plots/wakeup.png
+
+Band hopping
+------------
+
+In MB-OFDM Mode 1 the LO hops among the three channels every symbol, and the sub-band generator switches within 9.5 ns ("A Wideband Down-Converter for the Ultra-Wideband System", Section II). The hop bench switches the LO and an RF tone 136 MHz above it together from channel 1 to channel 3, and from 3 to 1, 100 ns into the run, where every source crosses zero. It compares the differential IF output with a run that stays on the final channel with the same absolute phase. The figure is the largest difference from 9.47 ns to 40 ns after the hop, in dB of the steady IF amplitude, the worse of the two directions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (CI at a95d2fe)
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Largest IF difference from 9.47 to 40 ns after the hop, worse direction (dB of the IF tone)
+     - at most -20
+     - -69.1
+     - -64.1
+     - -59.6
+     - -77.7
+   * - Steady IF tone, channel 1 and channel 3 (mV)
+     -
+     - 8.77, 8.71
+     - 9.72, 9.64
+     - 9.12, 9.03
+     - 8.37, 8.41
+
+The difference is -30 to -45 dB right at the hop and falls below -55 dB within about 3 ns at every corner, so the hop has settled well inside the guard interval. The hop from channel 3 to channel 1 gives the larger figure at every corner.
+
+.. image:: plots/hop.png
 
 Model
 -----
@@ -373,7 +551,9 @@ Model
 
 with each RF pin loaded by r_in in parallel with c_in, each LO pin by r_LO, and the IF pins driven about the common mode v_cm. The quadratic term reaches the IF without the LO, and v_sw = 0.115 V sets the switching function so that the gain rises by 0.10 dB from -3 to +3 dBm of LO, as the transistors' does at tt (``make lo_power``).
 
-The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit 1f81d9c, the same as at 124740f to the digits given; the intercepts, compression and headroom figures below are from the same run:
+The model has an EN terminal, loaded by r_en = 140 kohm to VSS. EN is compared with half the supply through a tanh of 50 mV width, and the result multiplies the mixing terms and the whole IF drive. With EN low the model has no gain and no feedthrough, and both IF pins sit at VDD less v_off, where v_off = 0.07 V is the power-down output level that the powerdown bench reads at tt. The model bench runs the model once more with EN low and prints the peak differential output (asleep_if_uv, 0 uV) and the output common mode (asleep_if_cm_v).
+
+The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit a95d2fe, with the IF common-mode filter in place; the intercepts, compression and headroom figures below are from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -384,54 +564,54 @@ The model bench (``python3 -m madix.model``) fits the parameters at each corner 
      - ss_hot
      - ff_cold
    * - a1
-     - 3.447
-     - 3.712
-     - 3.377
-     - 3.675
+     - 3.465
+     - 3.751
+     - 3.416
+     - 3.677
    * - a3 (1/V^2)
-     - -6.67
-     - -10.34
-     - -8.40
-     - -7.98
+     - -6.28
+     - -9.68
+     - -7.69
+     - -7.50
    * - a2 (1/V)
-     - 0.0085
-     - 0.0081
-     - 0.0074
-     - 0.0086
+     - 0.0066
+     - 0.0064
+     - 0.0072
+     - 0.0044
    * - r_in (ohm), c_in (fF)
-     - 54.3, 317
-     - 58.1, 307
-     - 62.6, 301
-     - 44.0, 373
+     - 54.2, 316
+     - 57.9, 308
+     - 62.3, 301
+     - 43.9, 365
    * - f_pole (MHz)
-     - 1589
-     - 1381
-     - 1278
-     - 2070
+     - 705
+     - 569
+     - 531
+     - 969
    * - LO-to-IF isolation, 1/k_LO (dB)
-     - 72.0
-     - 72.8
-     - 74.5
-     - 69.3
+     - 82.4
+     - 84.1
+     - 85.9
+     - 78.8
    * - Supply coupling k_sup (dB)
+     - -82.5
+     - -83.9
      - -79.7
-     - -85.4
-     - -78.1
-     - -77.0
+     - -79.4
    * - Transistors' own two-tone intercept at -20 dBm (dBm)
-     - 6.36
-     - 4.56
-     - 4.70
-     - 6.22
+     - 7.68
+     - 5.59
+     - 5.40
+     - 8.84
 
-The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 1.09, 1.16, 1.21 and 0.57 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to.
+The output pole moved from 1.3 to 2.1 GHz down to 0.53 to 0.97 GHz with the IF common-mode filter, and the LO feedthrough fell by 9.5 to 11.4 dB. The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 2.15, 1.97, 1.40 and 2.85 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to, so the model errs on the safe side.
 
-Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF output is 0.17 to 0.19 V peak differential and the gain has compressed by 0.08 to 0.13 dB. At that level the stage from the source nodes to the load nodes (the switches into their loads) compresses most at every corner, by 0.07 to 0.11 dB, against at most 0.02 dB in the followers and nothing measurable at the input. The headroom that ends first is the follower sinks' at ss_hot, the worst corner, where the IF output's trough is only 11 mV above the sinks' vdsat at -15 dBm (against 0.23 V at tt), while the switches keep at least 0.33 V of drain-source voltage. The sweep stops there for that reason, so it stays below the output limit at every corner.
+Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF output is 0.17 to 0.19 V peak differential and the gain has compressed by 0.07 to 0.12 dB. At that level the stage from the source nodes to the load nodes (the switches into their loads) compresses most at every corner, by 0.07 to 0.11 dB, against at most 0.013 dB in the followers and nothing measurable at the input. The headroom that ends first is the follower sinks' at ss_hot, where the IF output's trough is 62 mV above the sinks' vdsat at -15 dBm (against 0.30 V at tt), while the switches keep at least 0.39 V of drain-source voltage. The sweep stops there, so it stays below the output limit at every corner.
 
 Test controller
 ---------------
 
-``rtl/test_ctrl.sv`` decodes TEST and TSEL. Every select is gated by TEST, so in normal mode no output depends on TSEL, which may then be unknown or floating.
+``rtl/test_ctrl.sv`` buffers EN to the analog blocks and decodes TEST and TSEL. Every select and hold is gated by EN and TEST, so in power-down and in normal mode no output depends on TSEL, and in power-down none depends on TEST either.
 
 .. list-table::
    :header-rows: 1
@@ -439,22 +619,25 @@ Test controller
    * - Output
      - Function
      - Drives
+   * - awake, awake_b
+     - EN and its complement
+     - the power-down switches in bias and lo_buffer
    * - hold, hold_b
-     - TEST and its complement
+     - EN and TEST, and its complement
      - the LO buffer tail and the gate_n hold switches
    * - sel_rep, sel_rep_b
-     - TEST and not TSEL
+     - EN and TEST and not TSEL
      - the transmission gate from the test replica to TPAD
    * - sel_cm, sel_cm_b
-     - TEST and TSEL
+     - EN and TEST and TSEL
      - the transmission gate from the IF common-mode sense to TPAD
 
-The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every input, with TSEL at 0, 1, x and z, and checks that no output is unknown after power-up with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Figures of the CI run at commit 124740f: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.616 ns at the slow corner and 0.212 ns at the fast corner (hold in both).
+The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Only the inputs are buffered by the flow, because every cell costs the analog benches about as much simulation time as a transistor of the mixer, and the outputs drive only a few switch gates. Figures of the CI run at commit a95d2fe: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.409 ns at the slow corner and 0.143 ns at the fast corner.
 
 Sweeps outside CI
 -----------------
 
-``make lo_power``, run once in the working tree while commit 124740f was prepared (its analog cells are those of that commit), ran the gain bench with the LO from -3 to +3 dBm. Every point met the gain row.
+Both sweeps below ran on the circuit before the power-down devices and the IF common-mode filter were added (commit 18aed10), and were not run again since. ``make lo_power``, run once in the working tree while commit 124740f was prepared (its analog cells are those of that commit), ran the gain bench with the LO from -3 to +3 dBm. Every point met the gain row.
 
 .. list-table::
    :header-rows: 1
@@ -539,22 +722,22 @@ Blocks
      - Main values at tt, and their source
    * - mixer_core (drawn)
      - quad of nfet_01v8 48/0.15 um with 12 fingers, 250 ohm tails (twelve 3 kohm res_high_po units), 281 ohm loads, 8.2 pF RF coupling (four MIM squares a side), 1 pF LO coupling and 15 kohm gate-bias resistors
-     - 1.46 mA a side with the LO off, 1.90 mA running (gain bench)
+     - 1.46 mA a side with the LO off, 1.91 mA running (gain bench, CI at a95d2fe)
    * - lo_pair (drawn)
      - CML pair 40/0.15 um with 150 ohm res_high_po loads
      - tail current from lo_buffer
    * - lo_buffer
-     - input coupling and gate bias of the pair, the 92-finger tail set by v(nbias) across a 14 kohm res_high_po through a small amplifier loop, hold by a transmission gate and a pull-down on the tail gate
+     - input coupling and gate bias of the pair, the 92-finger tail set by v(nbias) across a 14 kohm res_high_po through a small amplifier loop, hold by a transmission gate and a pull-down on the tail gate, power-down switches that hold the tail gate at VSS and the amplifier output and the pair's gate bias at VDD and open the gate-bias replica
      - 5.46 mA with the extracted lo_pair (lo_block bench at tt, commit e8fcadb)
    * - if_buffer
-     - nfet_01v8_lvt source followers 200/0.15 um on nfet sinks of 20 nbias units
+     - nfet_01v8_lvt source followers 200/0.15 um on nfet sinks of 20 nbias units, common-mode filter of 0.5 pF MIM on each core IF node and 2 pF on each output
      - 2 mA a side by design (20 units of the 100 uA nbias reference)
    * - bias
-     - cascoded constant-gm reference with res_high_po R_B and start-up, gate-bias replica of one twelfth of a half fed with 120 uA, nbias reference of 100 uA, MIM decoupling
+     - cascoded constant-gm reference with res_high_po R_B and start-up, gate-bias replica of one twelfth of a half fed with 120 uA, nbias reference of 100 uA, MIM decoupling, power-down switches that hold the pfet mirror gate at VDD and the core, nbias and vgb at VSS, cut the start-up pull-up and hold its output low
      - 0.38 mA, 119 uA into the gate-bias replica (bias_block bench at tt, commit e8fcadb)
    * - test_mux
-     - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on TEST and TSEL
+     - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on EN (about 140 kohm), TEST and TSEL
      - no current in normal mode
    * - test_ctrl
-     - decode of TEST and TSEL (``rtl/test_ctrl.sv``) in sky130_fd_sc_hd cells, written into ``cells/test_ctrl.spice`` from the routed netlist by ``flow/spice.py``
-     - normal mode whenever TEST is low
+     - buffer of EN and decode of TEST and TSEL (``rtl/test_ctrl.sv``) in sky130_fd_sc_hd cells, written into ``cells/test_ctrl.spice`` from the routed netlist by ``flow/spice.py``
+     - normal mode whenever EN is high and TEST is low

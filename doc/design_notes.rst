@@ -80,3 +80,23 @@ Plot package in CI
 CI time
 -------
 The whole ``.ci/run`` at commit 79a6fa9 took 1,869 s (31 minutes), over the aim of 30 minutes, with the same cells and layout that took 1,563 s at 124740f. Every bench took about a third more CPU than at 124740f (the model bench 181 s a run against about 135 s), so the cause was the host's speed that day and not the benches. Nothing was changed for it: the next whole run, at 1f81d9c, took 1,673 s (28 minutes). The margin is about two minutes on this host, and ripple (16 samples of about 230 s of CPU) and the model bench (20 runs of about 170 s) are where time would be taken back first.
+
+IF common mode at twice the LO
+------------------------------
+The source nodes follow the higher quad gate, so the core drains carry a common mode at 2 fLO that the differential IF load does not filter. The gain bench read 62.3 mV of it on the IF pins at tt, and 80 ns runs with the RF tones on read 82.3 mV at ff_cold. Capacitance on the core drains alone was not enough: 0.5 pF a side left 20.0 mV at tt, and 1 pF a side left 12.1 mV at tt and 17.5 mV at ff_cold while it cost about 1.2 dB at 264 MHz against the 280 ohm loads. 2 pF on each IF pin alone left 14.6 mV at tt, and 0.5 pF on the drains with 1 pF on the pins left 17.6 mV at ff_cold. The if_buffer now has 0.5 pF on each core drain and 2 pF on each output, which left 10.9 mV at ff_cold in the same short run. In the gain bench at tt the common mode is 5.6 mV at 2 fLO and 1.4 mV at fLO, the gain 6.24 dB against 6.64 dB before, and the sinks' margin at the signal trough grew from 0.30 to 0.37 V.
+
+Power-down of the LO pair's gate bias
+-------------------------------------
+Holding vb at VDD in power-down keeps the LO off the pair's gate oxide, but vb also feeds the diode-connected replica that sets it, a pair finger over 4.7 kohm to VSS. With vb at VDD that replica drew 96.6 uA in power-down at tt (powerdown bench on a copy without the switch). The replica's resistor now returns to VSS through an nfet on en (4/0.15 um, about 0.1 kohm), which opens the path when EN is low. The whole run at a95d2fe took 4,477 s (75 minutes), with the spec check at 3,893 s and the faults at 502 s. A 60 ns gain run of the commit before the enable (0999377) took 10 to 11 s on this host unloaded, where the run at 1f81d9c had taken 29 s for the whole 350 ns under the full load of CI, so the host ran about twice as slow as then. The rest of the rise comes from the added benches and from the test controller's cells (next note).
+
+Test controller in the analog benches
+-------------------------------------
+With the enable the flow's netlist grew from 13 to 18 cells, 11 of them port buffers, and a 60 ns gain run at tt took 14.7 s against 10.2 to 11.1 s before the enable. A diagnostic copy with the controller replaced by sources took 7.3 s, so the controller's standard cells cost about as much time as the whole mixer, because each cell holds as many model evaluations as a transistor of the mixer and the mixer's extracted fingers are merged. The flow now buffers the inputs only (``BUFFER_PORTS_ARGS = -inputs``), which leaves 12 cells, and the same run took 13.0 s. The routed netlist then drives the output port awake straight from the EN input buffer, which OpenROAD writes as ``assign awake = net1``. SPICE has no element that joins two names, so ``flow/spice.py`` gives the port's name to the internal net, and refuses an assign between two ports or one net assigned to two ports. These timings are single runs on a host shared with other runs, and vary by about 20 %.
+
+RF tone in the isolation bench
+------------------------------
+The first cut of the RF-to-IF figure checked only that the tone stood above a floor at the RF pins. With the RF sources at zero amplitude the bench still found something at 4,100 MHz on the RF pins and printed an RF-to-IF isolation of about 10 dB instead of failing. The tone is now also checked at the source nodes, where it must be the sources' whole signal, and a run with the sources off fails.
+
+Noise estimate with the IF filter
+---------------------------------
+The frozen-switch noise estimate rose from at most 11.05 dB (1f81d9c) to at most 16.26 dB (ss_hot, a95d2fe) when the IF common-mode filter was added. The estimate reads the output at the RF frequencies, where 2 pF on each IF pin attenuates the frozen gain, so the filter counts against the estimate although the running mixer's signal leaves at baseband. The stretch row is still met, and no run has separated the two effects.

@@ -153,3 +153,38 @@ The first cut was reviewed again as netlists, waveforms and held-out runs, and t
      - The constant-gm core is a positive loop that never reaches unity, so a lowest-margin measurement would fail on it or drop it.
      - Each loop that crosses unity gets a margin, and each loop that never does is printed with its peak gain. The measurement's tests hold a case with no crossing.
      - stability bench (CI): the core's loop gain is -0.39 to -0.36 at DC and never reaches unity.
+
+Fourth review
+-------------
+
+The signed-off design was reviewed again from the landed waveforms of its gain bench, and the plan for the power-down mode, band hopping and the isolation at the other ports was worked by reading alone before any of it was built. Figures marked CI come from the whole run of ``.ci/run`` in a fresh clone of commit a95d2fe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result
+   * - F1
+     - serious
+     - Each IF pin carried the common mode at 2 fLO that the source nodes make by following the higher gate, 62 mV at tt and 79 mV at ff_cold against a differential IF tone of about 9 mV, with 7 to 14 mV more at fLO. The differential 2 pF load does not filter it, so the baseband filter receives it, and it deepened the trough that set the sinks' headroom.
+     - 0.5 pF MIM on each core drain and 2 pF on each IF pin, in if_buffer. The gain bench prints the IF pins' common mode at fLO and 2 fLO, and row if_cm_ripple holds the larger to 15 mV at every corner.
+     - gain bench (CI): the larger of the two is 5.6 mV at tt and at most 10.0 mV (ff_cold, at 2 fLO), against 62.3 mV at tt before the filter. The gain row keeps 5.72 dB at ss_hot.
+   * - B1
+     - serious
+     - In power-down nbias is held at VSS, so the start-up pull-up (pfet 0.42/4 um, gate on nbias) has the whole supply as gate drive and passes 2 to 4 uA into whatever holds kick low, over the 1 uA budget.
+     - A series pfet on en_b in the pull-up's source and an nfet on en_b that holds kick low, released on the same edge.
+     - powerdown bench (CI): 0.097 uA at tt and 0.634 uA at fast transistors, low resistors, 85 C and 1.98 V. Fault startup_cut_on_en puts the series pfet on en. On a patched copy powerdown_current reads 2.88 uA at tt, and the faults check of CI catches it.
+   * - B4
+     - serious
+     - RF-to-IF isolation taken at the corners reads a null of the symmetric circuit, and LO-to-RF isolation taken per pin reads the 2 fLO common mode that the source nodes carry (tens of mV). The isolation deck did not save the RF pins.
+     - Both are taken under the isolation bench's 16 mismatch samples at tt. LO-to-RF is the differential phasor at fLO across the RF pins with the 2 fLO common mode printed beside it, and RF-to-IF comes from a 4,100 MHz RF tone added to the same run.
+     - isolation bench, 16 samples (CI): LO-to-RF at least 48.9 dB with 35.7 to 41.9 mV of 2 fLO common mode printed beside it, RF-to-IF at least 54.6 dB, LO-to-IF at least 76.0 dB.
+   * - B5
+     - serious
+     - In power-down with the LO running at 1.98 V, vb at VSS and about 0.38 V of LO on the LO pair's gates against drains that the loads hold at VDD put about 2.36 V across the pair's gate oxide for as long as the part sleeps.
+     - vb is held at VDD in power-down. The replica that sets vb is opened by an nfet on en, because it would otherwise draw 96.6 uA from vb at VDD.
+     - powerdown bench (CI), row sleep_oxide: at most 0.765 V (ss_cold).
