@@ -32,7 +32,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
-check: test model extract signoff
+check: model extract test signoff
 
 # one bench at every locked corner, each in its own run folder
 corners: model
@@ -77,10 +77,11 @@ mismatch: model extract
 	$(SIGNOFF) sim $(CONFIG) isolation ripple testmode --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch || status=$$?; \
 	$(PYTHON) doc/sweeps.py --config $(CONFIG) --sim-status $$status --plot doc/plots/mismatch.png mismatch build/mismatch --samples $(SAMPLES)
 
-# drawn core: gds from the layout script, then Magic's extraction with each transistor's fingers merged
-DRAWN = mixer_core lo_pair
+# drawn blocks: gds from the layout scripts, then Magic's extraction with each transistor's fingers merged
+DRAWN = mixer_core lo_pair lo_buffer if_buffer bias test_mux
+LAYOUTS = core lo_buffer if_buffer bias test_mux
 layout:
-	$(PYTHON) layout/core.py
+	@for script in $(LAYOUTS); do $(PYTHON) layout/$$script.py || exit 1; done
 
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml $(DRAWN)

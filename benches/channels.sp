@@ -12,6 +12,7 @@ vdd vdd 0 {vdd}
 .param testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 
 .control
+set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.gate_p) v(xdut.gate_n)
 foreach ch 1 2 3

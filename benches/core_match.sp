@@ -34,6 +34,7 @@ cwrfn rfn 0 15f
 .include common/return_tones.spice
 
 .control
+set num_threads=1
 set filetype=binary
 save v(srfp) v(srfn) v(rfp) v(rfn)
 tran 3p 80n 0 3p

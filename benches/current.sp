@@ -10,6 +10,7 @@ vdd vdd 0 {vdd}
 .param testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 
 .control
+set num_threads=1
 save i(vdd)
 tran 5p 100n 0 5p
 meas tran idd avg i(vdd) from=50n to=100n

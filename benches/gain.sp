@@ -14,13 +14,15 @@ vdd vdd 0 {vdd}
 esense tsense 0 xdut.sa 0 1
 vsense tsense tunit 0
 xtunit tunit 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
+.include common/sink_copy.spice
 
 .control
+set num_threads=1
 set filetype=binary
 op
 let it_dc_ma = 12e3*i(vsense)
 let vgb_normal_v = v(xdut.vgb)
-let sink_vdsat_v = @m.xdut.xif.xskp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_vdsat_v = @m.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 print it_dc_ma vgb_normal_v sink_vdsat_v
 set vdsat = "$&sink_vdsat_v"
 

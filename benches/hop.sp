@@ -23,6 +23,7 @@ rrfp srfp rfp 50
 rrfn srfn rfn 50
 
 .control
+set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn)
 

@@ -15,6 +15,7 @@ rrfp srfp rfp 50
 rrfn srfn rfn 50
 
 .control
+set num_threads=1
 set filetype=binary
 save v(lop) v(lon) v(srfp) v(srfn) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.gate_p) v(xdut.gate_n)
 tran 5p 80n 0 5p

@@ -22,6 +22,7 @@ cif ifp ifn 2p
 rif ifp ifn 10k noisy=0
 
 .control
+set num_threads=1
 * taken at the rf frequencies of the 20 to 264 MHz band, where the coupling capacitors pass the signal as in the running mixer
 noise v(ifp,ifn) vrf lin 5 3.98e9 4.224e9
 setplot noise1

@@ -14,6 +14,7 @@ rrfp rfp 0 50
 rrfn rfn 0 50
 
 .control
+set num_threads=1
 set filetype=binary
 save i(vdd) v(vdd) v(ifp) v(ifn) v(xdut.lo_gate_p) v(xdut.lo_gate_n) v(xdut.cml_p) v(xdut.cml_n) v(xdut.lo_tail)
 tran 5p 80n 0 5p

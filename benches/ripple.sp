@@ -16,6 +16,7 @@ rrfp srfp rfp 50
 rrfn srfn rfn 50
 
 .control
+set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn)
 tran 5p 1300n 0 5p

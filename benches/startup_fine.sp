@@ -10,6 +10,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 .param testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 
 .control
+set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn)
 tran 5p 1.4u 0 5p

@@ -10,6 +10,7 @@ vdd vdd 0 {vdd}
 .param testlevel=1 tsellevel=1 tpadforce=0 tpadseries=1e9
 
 .control
+set num_threads=1
 set filetype=binary
 
 * common mode first, read by a high-impedance meter

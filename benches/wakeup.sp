@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 .param enlevel=0 tenable=49n
 
 .control
+set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn) i(ven)
 tran 5p 1.3u 0 5p

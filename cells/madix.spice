@@ -10,11 +10,11 @@ xbias vgb nbias awake awake_b VDD VSS bias
 xmux vgb vgb_n gate_n ifc_p ifc_n TPAD EN TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_mux
 xctrl EN TEST TSEL awake awake_b hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_ctrl
 
-* estimated wire loads of the routes between blocks; the drawn core and pair carry their own extraction
+* estimated wire loads of the routes between blocks; every analog block carries its own extraction
 * rf pins: route from the pads to the coupling capacitors' bottom plates
 cwrfp RF_P VSS 15f
 cwrfn RF_N VSS 15f
-* lo buffer input stage and tail to the drawn pair
+* lo buffer gate and tail outputs to the pair
 cwlgp lo_gate_p VSS 10f
 cwlgn lo_gate_n VSS 10f
 cwlt lo_tail VSS 15f
@@ -29,6 +29,7 @@ cwifcn ifc_n VSS 20f
 * follower outputs to the pins
 cwifp IF_P VSS 20f
 cwifn IF_N VSS 20f
+* vgb from the bias to the core's gate-bias resistors and the test mux
 cwvgb vgb VSS 20f
 
 .ends madix

@@ -28,16 +28,24 @@ def logical_lines(text):
     return lines
 
 
+SCALE = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text, where):
+    """A SPICE number, with Magic's scale suffixes (1.03k for large perimeters)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not found:
+        raise NetlistError(f"{where} is not a number")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
 def parse_mosfet(fields):
     """(drain, gate, source, bulk, model, {parameter: value}) of an instance line, or None for other devices."""
     nodes, parameters = [], {}
     for field in fields[1:]:
         if "=" in field:
             name, _, value = field.partition("=")
-            try:
-                parameters[name.lower()] = float(value)
-            except ValueError:
-                raise NetlistError(f"{fields[0]}: {field} is not a number") from None
+            parameters[name.lower()] = number(value, f"{fields[0]}: {field}")
         else:
             nodes.append(field)
     if len(nodes) != 5 or not MOSFET.match(nodes[4]):

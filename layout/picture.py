@@ -7,6 +7,7 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # drawing order is bottom up; the sparse stipples let the layers below show through
 LAYERS = [
+    ("nwell", (64, 20), 0xd8d8f0, 0),
     ("psdm", (94, 20), 0xc8b078, 3),
     ("rpm (resistor implant)", (86, 20), 0xe060b0, 2),
     ("diff", (65, 20), 0x20a040, 0),
@@ -37,6 +38,9 @@ def picture(cell, png, width, height, key_x, key_y, swatch, text_room=0.0):
     layout = db.Layout()
     layout.read(os.path.join(root, "build", "gds", cell + ".gds"))
     top = layout.top_cell()
+    if key_x is None:   # key to the right of the cell
+        box = top.dbbox()
+        key_x, key_y = box.right + 2 * swatch, box.top - swatch
 
     # colour key in free space beside the cell, one swatch a layer
     text = layout.layer(*KEY)
@@ -65,3 +69,7 @@ def picture(cell, png, width, height, key_x, key_y, swatch, text_room=0.0):
 
 picture("mixer_core", os.path.join(root, "doc", "plots", "core_layout.png"), 1200, 620, -9.0, 57.0, 2.0, 8.0)
 picture("lo_pair", os.path.join(root, "doc", "plots", "lo_pair_layout.png"), 900, 400, 14.5, 11.2, 0.6, 9.0)
+for cell, width, height, swatch, room in (("lo_buffer", 1000, 700, 2.0, 30.0), ("if_buffer", 900, 600, 2.0, 30.0),
+                                          ("bias", 1100, 420, 1.5, 25.0), ("test_mux", 1000, 460, 1.5, 25.0)):
+    picture(cell, os.path.join(root, "doc", "plots", cell + "_layout.png"), width, height, None, None, swatch, room)
+

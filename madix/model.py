@@ -49,6 +49,7 @@ TRANSISTOR_DECK = """* model bench, transistor runs
 .include "{root}/cells/madix.spice"
 .include "{root}/benches/common/pins.spice"
 .include "{root}/benches/common/lo.spice"
+.include "{root}/benches/common/sink_copy.spice"
 .param flo={lo_hz} alo={lo_v} tdlo=0 testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 .param small=1 comp=0 pair=0
 
@@ -57,9 +58,10 @@ vdd vdd 0 dc {{vdd}} sin({{vdd}} {{small*{supply_v}}} {supply_hz})
 {sources}
 
 .control
+set num_threads=1
 set filetype=binary
 op
-let sink_vdsat_v = @m.xdut.xif.xskp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_vdsat_v = @m.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 print sink_vdsat_v
 save {saved}
 tran 5p {small_stop} 0 5p
@@ -99,6 +101,7 @@ nmix rfp rfn lop lon ifp ifn en vdd 0 mixer
 .model mixer madix {parameters}
 
 .control
+set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn) v(srfp) v(srfn)
 tran 5p {small_stop} 0 5p

@@ -15,6 +15,8 @@ from madix.rawfile import read
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMPS_S = {"1us": 1e-6, "100us": 100e-6}
+CELL_NET = re.compile(r"^xdut\.(x\w+)\.([^.]+)$")
+UNNAMED = re.compile(r"#|^net_|^a_\d+_n?\d+")
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|no convergence")
 
 COMMON = """.include "{header}"
@@ -37,19 +39,30 @@ def simulate(folder, name, text):
     return log
 
 
+def unnamed(node):
+    """Refuses a net of a listed cell's own level that its layout left unlabelled, which Magic names like
+    a_123_n456# and the extraction like net_n3_395_0. Kit cells' inner nodes (one level further down) keep
+    the kit's names and are carried."""
+    found = CELL_NET.match(node)
+    if found and UNNAMED.search(found.group(2)):
+        raise MeasurementError(f"node {node} of {found.group(1)} has no name in its layout, so the gain window "
+                               "can't start from its ramp value")
+
+
 def ramp(folder, common, label, seconds):
     """Ramp with lo and rf off, keeping only its last nanosecond."""
     end = seconds + plan.STARTUP_QUIET_S
     text = (f"* supply ramp of {label}\n{common}.param alo=0 arf=0\n"
             f"vdd vdd 0 pwl(0 0 {seconds:g} {{vdd}})\n"
-            f".control\nset filetype=binary\ntran 1n {end:g} {end - 1e-9:g} 1n\nwrite ramp_{label}.raw all\nrusage time\n.endc\n.end\n")
+            f".control\nset num_threads=1\nset filetype=binary\ntran 1n {end:g} {end - 1e-9:g} 1n\nwrite ramp_{label}.raw all\nrusage time\n.endc\n.end\n")
     log = simulate(folder, f"ramp_{label}", text)
     waves = read(folder / f"ramp_{label}.raw")
     state = {}
     for name, values in waves.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if node == "time" or "#" in node or name.startswith("i(") or node.endswith("#branch"):
+        if node == "time" or name.startswith("i(") or node.endswith("#branch") or node.startswith("m."):
             continue
+        unnamed(node)
         state[node] = float(values[-1])
     if not state:
         raise MeasurementError(f"the ramp of {label} left no node voltages")
@@ -61,7 +74,7 @@ def window(folder, common, label, state):
     conditions = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
     stop = plan.SETTLE_S + plan.WINDOW_S
     text = (f"* gain window after the ramp of {label}\n{common}.param alo=0.447 arf=4m\nvdd vdd 0 {{vdd}}\n{conditions}\n"
-            f".control\nset filetype=binary\nsave v(ifp) v(ifn) v(rfp) v(rfn)\ntran 5p {stop:g} 0 5p uic\n"
+            f".control\nset num_threads=1\nset filetype=binary\nsave v(ifp) v(ifn) v(rfp) v(rfn)\ntran 5p {stop:g} 0 5p uic\n"
             f"write window_{label}.raw v(ifp) v(ifn) v(rfp) v(rfn)\nrusage time\n.endc\n.end\n")
     log = simulate(folder, f"window_{label}", text)
     return gain_window(folder / f"window_{label}.raw", plan.LO_HZ[2]), log

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -105,3 +106,31 @@ def test_probe_goes_between_the_gate_and_its_net():
     assert "vloop_gm_core pgate_gm_core pgate dc 0 ac {vac_gm_core}" in probed
     with pytest.raises(MeasurementError):
         probed_netlist(cell, [cut for cut in BREAKS if cut.loop == "startup"])
+
+
+# the drawn cells' merged extractions, built by make extract before the tests run
+MERGED = Path(__file__).resolve().parent.parent / "build" / "merged"
+DRAWN = ("mixer_core", "lo_pair", "lo_buffer", "if_buffer", "bias", "test_mux")
+
+
+@pytest.mark.parametrize("cell", sorted({cut.cell for cut in BREAKS}))
+def test_every_break_opens_in_the_merged_extraction(cell):
+    path = MERGED / f"{cell}.spice"
+    assert path.is_file(), f"no merged extraction {path}; run make extract first"
+    breaks = [cut for cut in BREAKS if cut.cell == cell]
+    probed = probed_netlist(path.read_text(), breaks)
+    for cut in breaks:
+        assert f"vloop_{cut.loop} {cut.gate}_{cut.loop} {cut.gate} " in probed
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_merged_extraction_names_every_net(cell):
+    path = MERGED / f"{cell}.spice"
+    assert path.is_file(), f"no merged extraction {path}; run make extract first"
+    nets = set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0].lower() in "xc" and not line.startswith("*"):
+            nets.update(field for field in fields[1:] if "=" not in field and not field.startswith("sky130"))
+    unnamed = sorted(net for net in nets if "#" in net or net.startswith("net_") or net[:2] == "a_")
+    assert not unnamed, f"{cell} has unlabelled nets: {unnamed[:5]}"

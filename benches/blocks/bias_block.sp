@@ -24,6 +24,7 @@ esink scopy 0 nbias 0 1
 xscopy scopy nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .control
+set num_threads=1
 save vdd vgb nbias xdut.tail vtail#branch esink#branch vdd#branch
 op
 let gtail = -vtail#branch

@@ -41,6 +41,7 @@ xsw3 drain gn source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=8.12 as=6.96
 xsw4 drain gn source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=8.12 as=6.96 pd=60.06 ps=51.48
 
 .control
+set num_threads=1
 save v(gp) v(lo_p) v(lo_n) i(vdd)
 
 * fundamental at gp over whole periods in the last 3 ns

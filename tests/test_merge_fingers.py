@@ -1,0 +1,36 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("merge_fingers", Path(__file__).resolve().parent.parent / "layout" / "merge_fingers.py")
+merge_fingers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(merge_fingers)
+
+FINGERS = """* cell, extracted by Magic
+.subckt cell d g s vss
+X0 d g s vss sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=10 l=2
+X1 s g d vss sky130_fd_pr__pfet_01v8_lvt ad=1.03324k pd=2.1 as=0.3 ps=2.2 w=10 l=2
+C0 d vss 1.5f
+.ends
+"""
+
+
+def test_fingers_merge_with_scaled_numbers():
+    merged = merge_fingers.merge(FINGERS)
+    line = next(line for line in merged.splitlines() if line.startswith("xm0"))
+    assert "w=20 l=2 nf=2" in line
+    # the second finger is flipped, so its source side adds to the drain's
+    assert "ad=0.88 " in line and "as=1033.82 " in line
+    assert "C0 d vss 1.5f" in merged
+
+
+@pytest.mark.parametrize("text", ["1.2.3", "k", "1x", ""])
+def test_bad_number_is_refused(text):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.number(text, "X0: w")
+
+
+@pytest.mark.parametrize("text, value", [("2", 2.0), ("1.5k", 1500.0), ("3meg", 3e6), ("4u", 4e-6), ("-1e-3", -1e-3)])
+def test_numbers_read(text, value):
+    assert merge_fingers.number(text, "X0: w") == pytest.approx(value)
