@@ -100,3 +100,23 @@ The first cut of the RF-to-IF figure checked only that the tone stood above a fl
 Noise estimate with the IF filter
 ---------------------------------
 The frozen-switch noise estimate rose from at most 11.05 dB (1f81d9c) to at most 16.26 dB (ss_hot, a95d2fe) when the IF common-mode filter was added. The estimate reads the output at the RF frequencies, where 2 pF on each IF pin attenuates the frozen gain, so the filter counts against the estimate although the running mixer's signal leaves at baseband. The stretch row is still met, and no run has separated the two effects.
+
+Scaled numbers in the bias block's extraction
+---------------------------------------------
+Magic writes a perimeter of 1,000 um or more with a scale suffix (``ps=1.03324k`` on the bias block's pfet mirror rows), and ``layout/merge_fingers.py`` refused it as not a number, so ``make extract`` stopped at the bias block. The script now reads SPICE's scale suffixes (f to meg), and a test covers them.
+
+Latch-up taps in the LO buffer
+------------------------------
+The first drawn lo_buffer had only its substrate ring, and Magic's LU.2 rule (n diffusion within 15 um of a p tap) failed on the OTA input pair in the middle of the nfet band. A p+ tap strip with li and met1 now runs under that band.
+
+Slipped layouts and the extraction match
+----------------------------------------
+The faults swapped_hold_gate and sink_reference_size patched the schematics of lo_buffer and if_buffer, which are no longer simulated once those cells are drawn, and so does startup_cut_on_en for bias. Moved into the layout scripts alone, each slip drew and passed DRC, but ``signoff extract`` writes no netlist for a layout that fails its match, so the build step stopped and no bench would have run on the slip. Each fault's patch now makes the slip in the layout script and the same change in the schematic, and its build step (``make extract``) redraws, re-extracts and merges the fingers, so the benches simulate the slipped layout. LVS of the unpatched layout against its schematic is what catches such a slip in a real design, and the core configuration's tail_unit_wrong_side fault covers that path.
+
+Threads of each ngspice run
+---------------------------
+The decks never set num_threads, and ngspice 45 as installed runs its device evaluation on two OpenMP threads by default. A gain deck of the a95d2fe run took 83.6 s of wall time and 163.7 s of CPU with the default, and 110.8 s of wall time and 110.2 s of CPU with ``set num_threads=1`` (plain ngspice, two runs side by side on an otherwise idle host). Under CI's eight runs at once the second thread only adds CPU, so every deck and every command bench's deck now sets one thread.
+
+Unnamed nodes in the start-up window
+------------------------------------
+The start-up bench dropped every node whose name held '#' when it handed the ramp's final state to the gain window. That also dropped the internal nodes of the test controller's kit cells (like a_61_75#), which then started the window at 0 V, and it would have dropped any unlabelled net of a drawn block in the same way. The bench now carries the kit cells' inner nodes, which ngspice's .ic accepts, leaves out only the models' own internal nodes (m.*), and fails on a net of a listed cell that its layout left unnamed.

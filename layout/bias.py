@@ -1,78 +1,6 @@
 # constant-gm bias, written to build/gds in um on the 5 nm grid
-import os
 import klayout.db as db
-from devices import Cell, ring, res_array, mim
-
-
-def seg_row(c, x0, y0, W, segments, devs, tracks, rows, ndum=2, L=0.15, kind="n", lvt=False, gap=0.6):
-    """A row of fingers like mos_row, broken into segments of shared diffusion. segments: [(first strip's net,
-    [fingers])]; the strips on either side of a break are gap apart. Strips of a net missing from tracks get no via1.
-    Returns the strips [(x, net)] and the y of the gate rows' bottom edge (row r is 0.9 r higher)."""
-    p, hw = L + 0.33, max(0.165, L / 2)
-    yt = y0 + W
-    strips, gates, x = [], [], x0
-    for start, fingers in segments:
-        nets = [start]
-        for f in fingers:
-            gate, s, d = devs[f]
-            assert nets[-1] in (s, d), (f, nets[-1])
-            nets.append(d if nets[-1] == s else s)
-        xs = [x + i * p for i in range(len(fingers) + 1)]
-        c.box("diff", xs[0] - 0.145, y0, xs[-1] + 0.145, yt)
-        strips += list(zip(xs, nets))
-        gates += [(x + (k + 0.5) * p, devs[f][0]) for k, f in enumerate(fingers)]
-        x = xs[-1] + gap
-    xa, xb = strips[0][0], strips[-1][0]
-
-    # source and drain strips
-    for x, net in strips:
-        c.cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, yt - 0.1, 0.17, 0.17)
-        c.box("li", x - 0.085, y0 + 0.02, x + 0.085, yt - 0.02)
-        c.box("m1", x - 0.13, y0 + 0.05, x + 0.13, yt - 0.05)
-        c.cuts("mcon", x - 0.085, y0 + 0.1, x + 0.085, yt - 0.1, 0.17, 0.19)
-        if net in tracks:
-            yc = sum(tracks[net]) / 2
-            c.box("via1", x - 0.075, yc - 0.075, x + 0.075, yc + 0.075)
-
-    # gates, one poly pad for each run on one net
-    nrow = max(rows.values()) + 1
-    for k, (xc, net) in enumerate(gates):
-        r = rows[net]
-        c.box("poly", xc - L / 2, y0 - 0.13, xc + L / 2, yt + 0.63 + 0.9 * r)
-        c.box("licon", xc - 0.085, yt + 0.38 + 0.9 * r, xc + 0.085, yt + 0.55 + 0.9 * r)
-        c.box("mcon", xc - 0.085, yt + 0.38 + 0.9 * r, xc + 0.085, yt + 0.55 + 0.9 * r)
-        if k == 0 or gates[k - 1][1] != net:
-            first = xc
-        if k == len(gates) - 1 or gates[k + 1][1] != net:
-            c.box("poly", first - hw, yt + 0.30 + 0.9 * r, xc + hw, yt + 0.63 + 0.9 * r)
-    for r in range(nrow):
-        c.box("li", xa, yt + 0.30 + 0.9 * r, xb, yt + 0.63 + 0.9 * r)
-        c.box("m1", xa, yt + 0.25 + 0.9 * r, xb, yt + 0.68 + 0.9 * r)
-    c.box("npc", xa, yt + 0.28, xb, yt + 0.65 + 0.9 * (nrow - 1))
-
-    # dummy islands, strips and gates on one li and met1 bar below
-    for side in (-1, 1):
-        edge = xa - 0.445 if side < 0 else xb + 0.445
-        ds = [edge + side * (0.145 + j * p) for j in range(ndum + 1)]
-        lo, hi = min(ds), max(ds)
-        c.box("diff", lo - 0.145, y0, hi + 0.145, yt)
-        for x in ds:
-            c.cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, yt - 0.1, 0.17, 0.17)
-            c.box("li", x - 0.085, y0 - 0.30, x + 0.085, yt - 0.02)
-        for j in range(ndum):
-            xc = (ds[j] + ds[j + 1]) / 2
-            c.box("poly", xc - L / 2, y0 - 0.30, xc + L / 2, yt + 0.13)
-            c.box("licon", xc - 0.085, y0 - 0.55, xc + 0.085, y0 - 0.38)
-            c.box("mcon", xc - 0.085, y0 - 0.55, xc + 0.085, y0 - 0.38)
-        c.box("poly", lo + p / 2 - hw, y0 - 0.63, hi - p / 2 + hw, y0 - 0.30)
-        c.box("npc", lo + p / 2 - hw - 0.02, y0 - 0.65, hi - p / 2 + hw + 0.02, y0 - 0.28)
-        c.box("li", lo - 0.085, y0 - 0.63, hi + 0.085, y0 - 0.30)
-        c.box("m1", lo - 0.085, y0 - 0.61, hi + 0.085, y0 - 0.32)
-    ex = 0.145 + 0.45 + ndum * p + 0.29
-    c.box("nsdm" if kind == "n" else "psdm", xa - ex - 0.125, y0 - 0.125, xb + ex + 0.125, yt + 0.125)
-    if lvt:
-        c.box("lvtn", xa - ex - 0.18, y0 - 0.18, xb + ex + 0.18, yt + 0.18)
-    return strips, yt + 0.25
+from devices import Cell, ring, res_array, mim, seg_row, write
 
 
 def via(c, x, y, lo, hi, w=0.6, h=0.4):
@@ -286,11 +214,4 @@ def bias(ly):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = bias(ly)
-    path = os.path.join(root, "build", "gds", cell.c.name + ".gds")
-    ly.write(path)
-    print("wrote", path, "bbox um", cell.c.dbbox())
+    write(bias)

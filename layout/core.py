@@ -1,7 +1,5 @@
 # mixer_core and lo_pair, written to build/gds; units are um on the 5 nm grid
-import os
-import klayout.db as db
-from devices import P, Cell, ring, mos_row, res_array, mim, mim_block, abba
+from devices import P, Cell, ring, mos_row, res_array, mim, mim_block, abba, write
 
 
 def mixer_core(ly):
@@ -154,12 +152,4 @@ def lo_pair(ly):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    for draw in (mixer_core, lo_pair):
-        ly = db.Layout()
-        ly.dbu = 0.001
-        cell = draw(ly)
-        path = os.path.join(root, "build", "gds", cell.c.name + ".gds")
-        ly.write(path)
-        print("wrote", path, "bbox um", cell.c.dbbox())
+    write(mixer_core, lo_pair)

@@ -1,6 +1,8 @@
 """Device helpers shared by the layout scripts: layers, a cell with boxes, cut arrays and pins, tap rings, rows of
 transistor fingers, res_high_po arrays and cap_mim_m3_1 plates. Units are um on the 5 nm grid.
 The kit's klayout pcells need gdsfactory, so every device is drawn from its layers in the form Magic reads."""
+import os
+
 import klayout.db as db
 
 LAY = dict(diff=(65, 20), tap=(65, 44), nsdm=(93, 44), psdm=(94, 20), poly=(66, 20), polyres=(66, 13),
@@ -79,50 +81,60 @@ def ring(c, x1, y1, x2, y2, m1=(), w=0.41, psdm=True, kind="p"):
         c.box("nwell", x1 - w - 0.18, y1 - w - 0.18, x2 + w + 0.18, y2 + w + 0.18)
 
 
-def mos_row(c, x0, y0, W, fingers, devs, start, tracks, rows, ndum=2, L=0.15, kind="n", lvt=False):
-    """A row of fingers (length L, width W) sharing diffusion, with ndum dummy fingers on an island at each end whose
-    strips and gates meet on an li and met1 bar below the row (the caller ties it to the body net).
+def seg_row(c, x0, y0, W, segments, devs, tracks, rows, ndum=2, L=0.15, kind="n", lvt=False, gap=0.6):
+    """A row of fingers (length L, width W) in segments of shared diffusion, with ndum dummy fingers on an island at
+    each end whose strips and gates meet on an li and met1 bar below the row (the caller ties it to the body net).
     kind "n" is nfet_01v8 (nsdm), kind "p" pfet_01v8 (psdm; the caller's n ring draws the nwell); lvt adds lvtn.
 
-    fingers: device names in order; devs: name -> (gate, source, drain); start: the first strip's net.
-    tracks: net -> (y1, y2) of the met2 bus over the row that each strip of that net reaches by via1.
-    rows: gate net -> index of its row of poly contacts above the row. Returns (x of the first strip, x of the last).
-    """
-    nets = [start]
-    for f in fingers:
-        gate, s, d = devs[f]
-        assert nets[-1] in (s, d), (f, nets[-1])
-        nets.append(d if nets[-1] == s else s)
-    n, p, hw = len(fingers), L + 0.33, max(0.165, L / 2)   # pitch; half width of a gate's contact pad
-    xs = [x0 + i * p for i in range(n + 1)]
+    segments: [(first strip's net, [fingers])], the strips on either side of a break gap apart; devs: finger name
+    -> (gate, source, drain). tracks: net -> (y1, y2) of the met2 bus over the row that each strip of that net
+    reaches by via1 (a net missing from tracks gets no via1). rows: gate net -> index of its row of poly contacts
+    above the row. Returns the strips [(x, net)] and the y of the gate rows' bottom edge (row r is 0.9 r higher)."""
+    p, hw = L + 0.33, max(0.165, L / 2)
     yt = y0 + W
-    c.box("diff", xs[0] - 0.145, y0, xs[-1] + 0.145, yt)
-    for x, net in zip(xs, nets):  # source/drain strips
+    strips, gates, x = [], [], x0
+    for start, fingers in segments:
+        nets = [start]
+        for f in fingers:
+            gate, s, d = devs[f]
+            assert nets[-1] in (s, d), (f, nets[-1])
+            nets.append(d if nets[-1] == s else s)
+        xs = [x + i * p for i in range(len(fingers) + 1)]
+        c.box("diff", xs[0] - 0.145, y0, xs[-1] + 0.145, yt)
+        strips += list(zip(xs, nets))
+        gates += [(x + (k + 0.5) * p, devs[f][0]) for k, f in enumerate(fingers)]
+        x = xs[-1] + gap
+    xa, xb = strips[0][0], strips[-1][0]
+
+    # source and drain strips
+    for x, net in strips:
         c.cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, yt - 0.1, 0.17, 0.17)
         c.box("li", x - 0.085, y0 + 0.02, x + 0.085, yt - 0.02)
         c.box("m1", x - 0.13, y0 + 0.05, x + 0.13, yt - 0.05)
         c.cuts("mcon", x - 0.085, y0 + 0.1, x + 0.085, yt - 0.1, 0.17, 0.19)
-        ty1, ty2 = tracks[net]
-        yc = (ty1 + ty2) / 2
-        c.box("via1", x - 0.075, yc - 0.075, x + 0.075, yc + 0.075)
-    # gates: poly contacts in rows above the row, one pad for each run of fingers on one net
+        if net in tracks:
+            yc = sum(tracks[net]) / 2
+            c.box("via1", x - 0.075, yc - 0.075, x + 0.075, yc + 0.075)
+
+    # gates, one poly pad for each run on one net
     nrow = max(rows.values()) + 1
-    for k, f in enumerate(fingers):
-        xc, r = x0 + (k + 0.5) * p, rows[devs[f][0]]
+    for k, (xc, net) in enumerate(gates):
+        r = rows[net]
         c.box("poly", xc - L / 2, y0 - 0.13, xc + L / 2, yt + 0.63 + 0.9 * r)
         c.box("licon", xc - 0.085, yt + 0.38 + 0.9 * r, xc + 0.085, yt + 0.55 + 0.9 * r)
         c.box("mcon", xc - 0.085, yt + 0.38 + 0.9 * r, xc + 0.085, yt + 0.55 + 0.9 * r)
-        if k == 0 or devs[fingers[k - 1]][0] != devs[f][0]:
+        if k == 0 or gates[k - 1][1] != net:
             first = xc
-        if k == n - 1 or devs[fingers[k + 1]][0] != devs[f][0]:
+        if k == len(gates) - 1 or gates[k + 1][1] != net:
             c.box("poly", first - hw, yt + 0.30 + 0.9 * r, xc + hw, yt + 0.63 + 0.9 * r)
     for r in range(nrow):
-        c.box("li", xs[0], yt + 0.30 + 0.9 * r, xs[-1], yt + 0.63 + 0.9 * r)
-        c.box("m1", xs[0], yt + 0.25 + 0.9 * r, xs[-1], yt + 0.68 + 0.9 * r)
-    c.box("npc", xs[0], yt + 0.28, xs[-1], yt + 0.65 + 0.9 * (nrow - 1))
-    # dummy islands: vss strips and gates, gates contacted below the island, all on one li bar
+        c.box("li", xa, yt + 0.30 + 0.9 * r, xb, yt + 0.63 + 0.9 * r)
+        c.box("m1", xa, yt + 0.25 + 0.9 * r, xb, yt + 0.68 + 0.9 * r)
+    c.box("npc", xa, yt + 0.28, xb, yt + 0.65 + 0.9 * (nrow - 1))
+
+    # dummy islands, strips and gates on one li and met1 bar below
     for side in (-1, 1):
-        edge = xs[0] - 0.145 - 0.30 if side < 0 else xs[-1] + 0.145 + 0.30
+        edge = xa - 0.445 if side < 0 else xb + 0.445
         ds = [edge + side * (0.145 + j * p) for j in range(ndum + 1)]
         lo, hi = min(ds), max(ds)
         c.box("diff", lo - 0.145, y0, hi + 0.145, yt)
@@ -139,10 +151,29 @@ def mos_row(c, x0, y0, W, fingers, devs, start, tracks, rows, ndum=2, L=0.15, ki
         c.box("li", lo - 0.085, y0 - 0.63, hi + 0.085, y0 - 0.30)
         c.box("m1", lo - 0.085, y0 - 0.61, hi + 0.085, y0 - 0.32)
     ex = 0.145 + 0.45 + ndum * p + 0.29
-    c.box("nsdm" if kind == "n" else "psdm", xs[0] - ex - 0.125, y0 - 0.125, xs[-1] + ex + 0.125, yt + 0.125)
+    c.box("nsdm" if kind == "n" else "psdm", xa - ex - 0.125, y0 - 0.125, xb + ex + 0.125, yt + 0.125)
     if lvt:
-        c.box("lvtn", xs[0] - ex - 0.18, y0 - 0.18, xs[-1] + ex + 0.18, yt + 0.18)
-    return xs[0], xs[-1]
+        c.box("lvtn", xa - ex - 0.18, y0 - 0.18, xb + ex + 0.18, yt + 0.18)
+    return strips, yt + 0.25
+
+
+def mos_row(c, x0, y0, W, fingers, devs, start, tracks, rows, ndum=2, L=0.15, kind="n", lvt=False):
+    """seg_row with one segment starting on net start. Returns (x of the first strip, x of the last)."""
+    strips, _ = seg_row(c, x0, y0, W, [(start, fingers)], devs, tracks, rows, ndum, L, kind, lvt)
+    return strips[0][0], strips[-1][0]
+
+
+def write(*draws):
+    """Each drawing function's cell in its own layout, written to build/gds."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+    for draw in draws:
+        ly = db.Layout()
+        ly.dbu = 0.001
+        cell = draw(ly)
+        path = os.path.join(root, "build", "gds", cell.c.name + ".gds")
+        ly.write(path)
+        print("wrote", path, "bbox um", cell.c.dbbox())
 
 
 def res_unit(c, xc, yc, w, l):

@@ -1,7 +1,5 @@
 # if_buffer, written to build/gds; units are um on the 5 nm grid
-import os
-import klayout.db as db
-from devices import P, Cell, ring, mos_row, mim, abba
+from devices import P, Cell, ring, mos_row, mim, abba, write
 
 SINK_FINGERS = 40   # fingers of each sink, 4 um each
 
@@ -90,11 +88,4 @@ def if_buffer(ly):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = if_buffer(ly)
-    path = os.path.join(root, "build", "gds", cell.c.name + ".gds")
-    ly.write(path)
-    print("wrote", path, "bbox um", cell.c.dbbox())
+    write(if_buffer)

@@ -1,7 +1,6 @@
 # lo_buffer, written to build/gds; units are um on the 5 nm grid
-import os
 import klayout.db as db
-from devices import LAY, Cell, g, ring, mos_row, res_array, mim
+from devices import LAY, Cell, g, ring, mos_row, res_array, mim, write
 
 # gates of the hold transmission gate xmsw (nfet) and xmswp (pfet)
 HOLD_GATES = {"xmsw": "hold_b", "xmswp": "hold"}
@@ -288,11 +287,4 @@ def lo_buffer(ly):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = lo_buffer(ly)
-    path = os.path.join(root, "build", "gds", cell.c.name + ".gds")
-    ly.write(path)
-    print("wrote", path, "bbox um", cell.c.dbbox())
+    write(lo_buffer)

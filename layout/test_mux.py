@@ -1,7 +1,5 @@
 # test_mux, written to build/gds; units are um on the 5 nm grid
-import os
-import klayout.db as db
-from devices import P, Cell, ring, mos_row, res_array, abba
+from devices import P, Cell, ring, mos_row, res_array, abba, write
 
 CHANNEL = ["vgb", "vgb_n", "gate_n", "rep_d", "tpad", "cm", "rep_s", "ifc_p", "ifc_n"]
 TOP = 8.5
@@ -206,11 +204,4 @@ def test_mux(ly):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = test_mux(ly)
-    path = os.path.join(root, "build", "gds", cell.c.name + ".gds")
-    ly.write(path)
-    print("wrote", path, "bbox um", cell.c.dbbox())
+    write(test_mux)
