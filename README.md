@@ -18,7 +18,7 @@ The mixer is a double-balanced nfet_01v8 switching quad with a resistive current
 
 EN powers the mixer down when low or floating: the bias block holds its mirrors and the quad's gate bias off, the LO buffer holds its tail off with the pair's gates at VDD, and the test controller keeps every select off. A hop between MB-OFDM channels settles within the guard interval.
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined with estimated wire loads in `cells/madix.spice`. The quad with its tails, loads and coupling components (mixer_core) and the LO buffer's switching pair (lo_pair) are drawn by `layout/core.py` and simulated everywhere as extracted netlists, and the other blocks stay schematic. The benches are plain ngspice decks in `benches/`, and their measurements are the Python package `madix/`. The datasheet is `doc/datasheet.rst`, the review findings are in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined in `cells/madix.spice` with estimated wire loads on the routes between them. Every analog block is drawn by its own script in `layout/` (mixer_core and lo_pair by `layout/core.py`, then `lo_buffer.py`, `if_buffer.py`, `bias.py` and `test_mux.py`, sharing the device helpers of `layout/devices.py`) and simulated everywhere as its extracted netlist. The test controller is the routed netlist of the stock OpenROAD flow. The benches are plain ngspice decks in `benches/`, and their measurements are the Python package `madix/`. The datasheet is `doc/datasheet.rst`, the review findings are in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
@@ -71,14 +71,14 @@ Two commands do everything on a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make gain` | the main job: channel-2 conversion gain of the whole circuit at the typical corner, on the extracted core |
-| `make check` | the measurement tests, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make check` | the layout and its extraction, the measurement tests, then `signoff run` on every configuration in `signoff/`, then the open items |
 
-`.ci/run` installs the Python packages that the measurements, their tests, the layout script and the plot scripts import (numpy, pytest, klayout and matplotlib) and calls `make check`. Other targets:
+`.ci/run` installs the Python packages that the measurements, their tests, the layout scripts and the plot scripts import (numpy, pytest, klayout and matplotlib) and calls `make check`. Other targets:
 
 | target | what it does |
 |---|---|
 | `make model` | compiles `model/madix.va` with OpenVAF into build/model, which every ngspice run of the madix configuration loads |
-| `make layout`, `make extract` | the GDS of the drawn cells in build/gds, then Magic's extraction through `signoff extract` with each transistor's fingers merged into build/merged |
+| `make layout`, `make extract` | the GDS of the six drawn blocks in build/gds, then Magic's extraction through `signoff extract` with each transistor's fingers merged into build/merged |
 | `make logic` | the test controller's testbench in Icarus, then the stock OpenROAD flow, which rewrites `cells/test_ctrl.spice` from the routed netlist |
 | `make corners BENCH=name` | one bench at the four locked corners |
 | `make split` | the start-up split against one run at 5 ps throughout |
