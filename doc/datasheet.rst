@@ -3,7 +3,7 @@ Madix datasheet
 
 Madix is the I-path down-conversion mixer of a direct-conversion MB-OFDM UWB receiver on SKY130. It converts the LNA's differential output in Mode 1 channels 1 to 3 (3,432, 3,960 and 4,488 MHz) to baseband from 20 to 264 MHz. A double-balanced nfet_01v8 quad switches the RF current that its res_high_po tail resistors and MIM coupling capacitors deliver to its source nodes, so the input is matched to 50 ohm a side without a network or a transconductor. The technique follows "A Wideband Down-Converter for the Ultra-Wideband System" (Kim et al.), Section II.
 
-The quad with its tails, loads and coupling components (mixer_core) and the LO buffer's switching pair with its loads (lo_pair) are drawn and extracted. Every transistor-level figure of the whole circuit is simulated with these two cells as extracted netlists (capacitance only, each transistor's fingers merged) and the other blocks as schematics with estimated wire loads, and is marked "extracted core" below. IIP3 and IIP2 come from the Verilog-A model (``model/madix.va``), whose parameters are fitted at each corner and sample to transistor runs of that same whole circuit, and are marked "model". The test controller is the routed netlist of the stock OpenROAD flow in the kit's standard cells.
+Every analog block is drawn and extracted: the quad with its tails, loads and coupling components (mixer_core), the LO buffer's switching pair with its loads (lo_pair), lo_buffer, if_buffer, bias and test_mux. Every transistor-level figure of the whole circuit is simulated with the six blocks as extracted netlists (capacitance only, each transistor's fingers merged) and estimated wire loads only on the routes between blocks, and is marked "extracted" below. IIP3 and IIP2 come from the Verilog-A model (``model/madix.va``), whose parameters are fitted at each corner and sample to transistor runs of that same whole circuit, and are marked "model". The test controller is the routed netlist of the stock OpenROAD flow in the kit's standard cells.
 
 Pins
 ----
@@ -47,7 +47,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-Every value in this section comes from the whole ``.ci/run`` in a fresh clone of commit a95d2fe (``signoff run`` on signoff/core.toml and signoff/madix.toml), with the core extracted. Every row is from the extracted core except those marked as from the model. That run's netlists folder holds the project's extracted netlists of mixer_core and lo_pair, its notes list lo_buffer, if_buffer, bias, test_mux and test_ctrl as simulated from their SPICE netlists, and its values table marks the whole-circuit rows "schematic" while the core configuration's row is marked "layout". Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
+Every value in this section comes from the whole ``.ci/run`` in a fresh clone of commit 097c148 (``signoff run`` on signoff/core.toml and signoff/madix.toml). Every analog block is simulated from its extraction (capacitance only, fingers merged), estimated wire loads remain only on the routes between blocks, and the test controller is its routed netlist. signoff's notes list only test_ctrl as simulated from its SPICE netlist, with no layout extracted. Every row comes from the extracted circuit except those marked as from the model. Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -61,94 +61,94 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - Bench
    * - Conversion gain, channel 2 (dB)
      - at least 0
-     - 6.24
-     - 6.64
-     - 5.72
-     - 7.01
+     - 6.16
+     - 6.55
+     - 5.58
+     - 6.99
      - gain
    * - Conversion gain, channels 1 to 3 (dB)
      - at least 0
-     - 6.22
-     - 6.64
-     - 5.70
-     - 6.94
+     - 6.14
+     - 6.54
+     - 5.56
+     - 6.92
      - channels
    * - Differential return loss, 3.1 to 4.9 GHz (dB)
      - at least 10
+     - 12.38
      - 12.32
-     - 12.24
-     - 11.81
-     - 11.45
+     - 11.88
+     - 11.41
      - match
    * - Return loss of the drawn core alone (dB)
      - at least 10
-     - 12.28
-     - 12.20
-     - 11.76
-     - 11.43
+     - 12.32
+     - 12.27
+     - 11.82
+     - 11.38
      - core_match
    * - Gain after a supply ramp, worst of 1 us and 100 us (dB)
      - at least 0
-     - 6.23
-     - 6.64
-     - 5.71
-     - 7.01
+     - 6.15
+     - 6.54
+     - 5.57
+     - 6.99
      - startup
    * - Lowest phase margin of the feedback loops (degrees)
      - at least 45
-     - 57.7
-     - 56.4
-     - 57.2
-     - 59.0
+     - 65.2
+     - 64.0
+     - 64.5
+     - 64.0
      - stability
    * - Test-mode prediction error (dB)
      - at most 1.5
-     - 0.12
-     - 0.12
      - 0.04
-     - 0.21
+     - 0.22
+     - 0.18
+     - 0.19
      - testmode
    * - IIP3, tones at 4,060 and 4,080 MHz, LO at 3,960 MHz, per-tone available power (dBm), model
      - at least -10
-     - 5.53
-     - 3.62
-     - 4.00
-     - 5.99
+     - 5.47
+     - 3.67
+     - 3.96
+     - 5.84
      - model
    * - Model less transistors, channel-2 conversion gain (dB), model
      - at most 1
-     - 0.017
-     - 0.019
-     - 0.021
-     - 0.013
+     - 0.020
+     - 0.022
+     - 0.020
+     - 0.012
      - model
    * - IIP2 without mismatch (dBm), model
      - (judged under mismatch)
-     - 57.2
-     - 55.9
-     - 55.7
-     - 63.0
+     - 57.9
+     - 58.5
+     - 56.2
+     - 62.4
      - model
    * - DSB noise figure, estimate from .noise with the switches frozen (dB)
      - at most 20 (stretch)
-     - 13.36
-     - 13.01
-     - 16.26
-     - 10.05
+     - 13.77
+     - 13.41
+     - 16.69
+     - 10.41
      - noise
    * - IF pins' common mode at 2 fLO, and at fLO (mV)
      - at most 15
-     - 5.6, 1.4
-     - 3.9, 1.9
-     - 3.3, 0.9
-     - 10.0, 1.8
+     - 4.7, 1.5
+     - 3.3, 1.4
+     - 2.8, 1.0
+     - 8.4, 2.0
      - gain
    * - IF difference after a hop between channels 1 and 3, worse direction (dB of the IF tone)
      - at most -20
      - -69.1
-     - -64.1
-     - -59.6
-     - -77.7
+     - -60.3
+     - -60.0
+     - -78.1
      - hop
    * - Gain 1 us after EN rises, less the gain with EN high throughout (dB)
      - at most 0.5
@@ -159,36 +159,36 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - wakeup
    * - Supply current with EN low and the LO running (uA)
      - at most 1 at tt
-     - 0.097
-     - 0.104
-     - 0.157
-     - 0.085
+     - 0.128
+     - 0.148
+     - 0.218
+     - 0.123
      - powerdown
    * - Largest gate-to-drain or gate-to-source voltage of the LO pair with EN low (V)
      - at most 1.98
-     - 0.669
-     - 0.765
-     - 0.659
-     - 0.697
+     - 0.674
+     - 0.771
+     - 0.668
+     - 0.703
      - powerdown
    * - EN pull-down current with EN high (uA)
      - at most 20
-     - 11.98
-     - 10.08
-     - 9.48
-     - 15.38
+     - 11.19
+     - 9.40
+     - 8.87
+     - 14.34
      - wakeup
    * - LO amplitude at the quad gates, channels 1 to 3 (V peak)
      - 0.28 to 0.42 (budget)
-     - 0.332 to 0.361
-     - 0.340 to 0.373
-     - 0.310 to 0.344
-     - 0.354 to 0.377
+     - 0.335 to 0.364
+     - 0.344 to 0.378
+     - 0.312 to 0.346
+     - 0.358 to 0.380
      - channels
    * - Running tail current a side (mA)
      -
      - 1.91
-     - 1.50
+     - 1.52
      - 1.68
      - 2.24
      - gain
@@ -197,21 +197,21 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - 0.79
      - 0.74
      - 0.58
-     - 0.99
+     - 0.98
      - gain
    * - IF output common mode (V)
      -
      - 0.58
-     - 0.41
-     - 0.38
+     - 0.40
+     - 0.37
      - 0.78
      - gain
    * - Sink drain voltage above vdsat at the signal's trough (V)
      - above 0
-     - 0.368
-     - 0.252
+     - 0.367
+     - 0.249
      - 0.134
-     - 0.608
+     - 0.609
      - gain
 
 At the typical corner only:
@@ -229,7 +229,7 @@ At the typical corner only:
      - current
    * - LO-to-IF isolation, worst of 16 mismatch samples (dB)
      - at least 40
-     - 76.0
+     - 76.4
      - isolation
    * - LO-to-RF isolation, 0 dBm available against the LO power across the RF pins, worst of 16 mismatch samples (dB)
      - at least 45
@@ -237,30 +237,30 @@ At the typical corner only:
      - isolation
    * - RF-to-IF isolation, RF tone at 4,100 MHz, worst of 16 mismatch samples (dB)
      - at least 46.3
-     - 54.6
+     - 54.9
      - isolation
    * - Rejection of a 10 mV, 1 MHz supply ripple, worst of 16 mismatch samples (dB)
      - at least 30
-     - 62.0
+     - 62.5
      - ripple
    * - Test-mode prediction error, worst of 16 mismatch samples (dB)
      - at most 1.5
-     - 0.40
+     - 0.29
      - testmode
    * - IIP2, worst of 16 mismatch samples (dBm), model
      - at least 30 (stretch)
-     - 48.8
+     - 51.7
      - model
    * - Supply current with EN low, fast transistors and low resistors at 85 C and 1.98 V (uA)
      - at most 10
-     - 0.634
+     - 0.699
      - powerdown
    * - LO voltage at the pins (V peak differential)
      -
-     - 0.881
+     - 0.880
      - isolation
 
-The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF isolation is the differential LO phasor across the RF pins taken as power into the 100 ohm termination. The RF pins also carry 35.7 to 41.9 mV of common mode at 2 fLO, because the source nodes follow the higher gate, and that common mode is not counted as leakage. The IF offset is the differential DC at the IF pins with the LO running. It has no limit, and the baseband must take it. The worst LO-to-RF samples are those with the largest IF offset, because the switches' threshold mismatch sets both.
+The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF isolation is the differential LO phasor across the RF pins taken as power into the 100 ohm termination. The RF pins also carry 38.1 to 42.5 mV of common mode at 2 fLO, because the source nodes follow the higher gate, and that common mode is not counted as leakage. The IF offset is the differential DC at the IF pins with the LO running. It has no limit, and the baseband must take it. The four worst LO-to-RF samples are among the five with the largest IF offset, because the switches' threshold mismatch sets both.
 
 .. list-table::
    :header-rows: 1
@@ -272,28 +272,28 @@ The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF i
      - Sigma
    * - LO-to-RF isolation (dB)
      - 48.9
-     - 57.9
-     - 55.3
+     - 57.8
+     - 55.1
      - 3.0
    * - RF-to-IF isolation (dB)
-     - 54.6
-     - 65.4
-     - 59.9
-     - 3.3
+     - 54.9
+     - 66.5
+     - 59.5
+     - 3.4
    * - LO-to-IF isolation (dB)
-     - 76.0
-     - 82.1
-     - 79.7
-     - 2.1
+     - 76.4
+     - 83.6
+     - 80.9
+     - 2.4
    * - IF DC offset (mV)
-     - -3.0 and +7.9 (extremes)
+     - -4.0 and +7.9 (extremes)
      -
-     - +1.2
-     - 3.1
+     - +0.5
+     - 3.4
 
-The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.53 dB, the return loss 11.97 dB and the test-mode prediction error 0.38 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.16 dB.
+The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.48 dB, the return loss 11.99 dB and the test-mode prediction error 0.44 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.16 dB.
 
-The noise estimate rose from 7.3 to 11.1 dB (CI at 1f81d9c, before the IF common-mode filter) to 10.1 to 16.3 dB. The estimate reads the frozen circuit's output at the RF frequencies (3.98 to 4.22 GHz), where the filter's 2 pF on each IF pin attenuates the frozen gain while the followers' own noise still reaches the output, so it now counts the filter against the mixer, although in the running mixer the signal leaves at baseband. No run separated that effect from the filter's real one, and no periodic noise analysis was run.
+The noise estimate rose from 7.3 to 11.1 dB (CI at 1f81d9c, before the IF common-mode filter) to 10.4 to 16.7 dB. The estimate reads the frozen circuit's output at the RF frequencies (3.98 to 4.22 GHz), where the filter's 2 pF on each IF pin attenuates the frozen gain while the followers' own noise still reaches the output, so it now counts the filter against the mixer, although in the running mixer the signal leaves at baseband. No run separated that effect from the filter's real one, and no periodic noise analysis was run.
 
 .. image:: plots/conversion_gain.png
 
@@ -396,16 +396,122 @@ Crossings
      - 0.577
      - gain
 
-Drawn core
-----------
+Layout
+------
+
+Every analog block is drawn by its own script in ``layout/`` from the shared device helpers of ``layout/devices.py`` (rows of fingers with dummy islands, tap rings, res_high_po arrays and MIM plates), and ``make layout`` writes the GDS into build/gds. Each block is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in netgen, and every internal net carries a label, so its extraction names no net after a device terminal. The core configuration (``signoff run signoff/core.toml``) judges all six, and the whole-circuit benches simulate each from Magic's extraction with the fingers of each transistor merged (``make extract``). Estimated wire loads remain only on the routes between blocks, in ``cells/madix.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Matching
+   * - mixer_core
+     - 194 by 96.4
+     - 18,702
+     - quad in one row of 48 fingers, common centroid; tails and loads in ABBA arrays with dummies
+   * - lo_pair
+     - 26.4 by 13.7
+     - 361
+     - pair in 2 um fingers interleaved in pairs (ABBA) with dummies
+   * - lo_buffer
+     - 86 by 79
+     - 6,794
+     - the tail's 92 fingers with its diode's two in the middle of one row; the amplifier's input pair and its pfet mirror each side by side on a shared strip between dummies; the three pfet copies in one row; the two gate-bias resistors mirrored
+   * - if_buffer
+     - 80 by 63.9
+     - 5,113
+     - followers in ABBA finger pairs in one row (25 units a side, centroids 0.04 um apart); sinks in ABBA finger pairs in one row, common centroid
+   * - bias
+     - 121 by 47.4
+     - 5,738
+     - xm2 split in two halves around xm1 and the gate-bias replica xrep, with dummies; cascodes in ABBA pairs; the four pfet mirror devices in two mirror-symmetric rows about one centroid; R_B and the replica tail in one array of the quad's tail unit
+   * - test_mux
+     - 76.3 by 40.1
+     - 3,061
+     - replica in the quad's 4 um fingers with dummies on two tail units; the two sense strings interleaved ABBA with a dummy at each end
+
+The areas are the core configuration's figures from the whole run at commit 097c148.
 
 .. image:: plots/core_layout.png
 
 mixer_core measures 194 by 96.4 um and lo_pair 26.4 by 13.7 um. The quad is one row of 48 fingers of 4 um in the order m1 m2 m3 m4 six times and then mirrored, so the four devices share one centroid, with two dummy fingers on vss at each end. The 24 tail units and the 20 load units are interleaved arrays of the two sides (ABBA) with a dummy unit on vss at each end. The RF coupling capacitors are two blocks of four 32 um MIMs mirrored about the quad's axis, with each bottom plate (met3) on the RF pin side. Every tap ring is tied to vss by metal. lo_pair holds the two 40 um devices in 2 um fingers interleaved in pairs (ABBA) with dummies, and the two 150 ohm loads.
 
-Both cells are clean in Magic's DRC and the kit's KLayout deck and match their schematics in netgen (``signoff run signoff/core.toml``). Magic's extraction (``signoff extract signoff/core.toml mixer_core`` at commit a4350b7) puts 21 fF from each source node to VSS, 10.4 fF between the two source nodes, about 9 fF from each source node to each core IF node and 66 fF from each RF pin to VSS. The whole-circuit benches take that extraction with the fingers of each transistor merged (``make extract``). At commit dced5e4 the merged netlist ran a gain bench at tt in 29 s of CPU against 64 s for Magic's own, and the two gains agreed within 0.001 dB.
+Magic's extraction (``signoff extract signoff/core.toml mixer_core`` at commit a4350b7) puts 21 fF from each source node to VSS, 10.4 fF between the two source nodes, about 9 fF from each source node to each core IF node and 66 fF from each RF pin to VSS. The whole-circuit benches take that extraction with the fingers of each transistor merged (``make extract``). At commit dced5e4 the merged netlist ran a gain bench at tt in 29 s of CPU against 64 s for Magic's own, and the two gains agreed within 0.001 dB.
 
 .. image:: plots/lo_pair_layout.png
+
+
+.. image:: plots/lo_buffer_layout.png
+
+lo_buffer has its transistors in an nfet band and a pfet band with a channel of met2 tracks between them, the resistors lying along x, and its tail gate, compensation and gate-bias MIMs under the ring. The tail leaves on a met2 plate as wide as its row, at the top edge beside gate_p and gate_n, to meet lo_pair. A p+ tap strip under the nfet band keeps the amplifier's pair within 15 um of a tap.
+
+.. image:: plots/if_buffer_layout.png
+
+if_buffer has the sinks' row under the followers' row. Each follower source reaches its sink drain by met3 straps, and vdd and vss are met3 sheets over the rows, so the 2 mA of a side never runs along a narrow track. The 0.5 pF drain capacitors sit above and the 2 pF output capacitors below, on one vss plate.
+
+.. image:: plots/bias_layout.png
+
+bias has its pfet mirror rows and small pfets in one n well over an nfet band with the resistors, the core row and the cascodes, and its five MIMs over the mirror rows and beside the cascodes.
+
+.. image:: plots/test_mux_layout.png
+
+test_mux has its transistors above a channel of met4 tracks and its resistors below: the pull-downs as meanders of 12.5 um units, the replica's two tail units and the sense strings.
+
+Block rows
+~~~~~~~~~~
+
+Each drawn block has a row of its own in the core configuration, simulated from its extraction with ideal references in place of its neighbours (benches in ``benches/blocks/``). nbias comes from an ideal 100 uA into a copy of the bias block's diode. The values are from the whole run at commit 097c148.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - lo_gate_swing: fundamental at a quad gate, channels 1, 2 and 3 (V)
+     - 0.28 to 0.42
+     - 0.366, 0.354, 0.342
+     - 0.393, 0.378, 0.364
+     - 0.353, 0.338, 0.324
+     - 0.377, 0.367, 0.357
+     - lo_drive
+   * - bias_replica_current (uA)
+     - 75 to 170
+     - 118.9
+     - 84.9
+     - 110.3
+     - 126.5
+     - bias_currents
+   * - bias_reference_current (uA)
+     - 64 to 145
+     - 101.2
+     - 73.4
+     - 95.4
+     - 106.4
+     - bias_currents
+   * - follower_gain at 264 MHz into 2 pF and 10 kohm (dB)
+     - at least -2.3
+     - -1.51
+     - -1.56
+     - -1.77
+     - -1.36
+     - follower
+   * - replica_current through the pad gate (uA)
+     - 150 to 350
+     - 246.4
+     - 182.3
+     - 202.6
+     - 315.4
+     - replica
+
+The lo_drive bench loads the pair with the quad-gate network (1 pF MIM, 15 kohm and the gates of two quad switches a side). Its window is the LO budget at the quad gates. The bias window comes from the constant-gm current, which goes as 1/(mu Cox R_B^2). The resistor corners (277 to 370 ohm/sq against 325) alone move it by -23 % to +38 %, and the window (-37 % to +43 % about tt's value) leaves room for temperature on top. The four corners read -29 % to +6 %. The follower limit is the source follower's 2.3 dB share of the losses after the core. The replica window is one sixth of a quad half's 1.44 mA with the tail resistor's corners and the pad gate's drop at 1.62 V. At ss_cold the replica's drain sits 0.59 V below the pad, which the test-mode formula's fit absorbs.
 
 Test mode
 ---------
@@ -460,7 +566,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI at a95d2fe)
+   * - Figure (CI at 097c148)
      - Limit
      - tt
      - ss_cold
@@ -468,27 +574,27 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - ff_cold
    * - VDD current with EN low, LO at 0 dBm, RF pins terminated, TEST and TSEL low (uA)
      - at most 1 at tt
-     - 0.097
-     - 0.104
-     - 0.157
-     - 0.085
+     - 0.128
+     - 0.148
+     - 0.218
+     - 0.123
    * - The same at fast transistors, low resistors, 85 C and 1.98 V (uA)
      - at most 10
      -
      -
      -
-     - 0.634
+     - 0.699
    * - Largest gate-to-drain or gate-to-source voltage of the LO pair with EN low (V)
      - at most 1.98
-     - 0.669
-     - 0.765
-     - 0.659
-     - 0.697
+     - 0.674
+     - 0.771
+     - 0.668
+     - 0.703
    * - IF pins' level below VDD with EN low (V)
      -
      - 0.072
      - 0.253
-     - 0.106
+     - 0.107
      - 0.129
    * - Channel-2 gain from 1 us after EN rises, less the gain with EN high throughout (dB)
      - at most 0.5
@@ -498,12 +604,12 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - 0.006
    * - EN pull-down current with EN high (uA)
      - at most 20
-     - 11.98
-     - 10.08
-     - 9.48
-     - 15.38
+     - 11.19
+     - 9.40
+     - 8.87
+     - 14.34
 
-The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and the IF output appears within about 100 ns of the edge (plot below, drawn from the same run). The start-up fault startup_cut_on_en, which puts the start-up's series pfet on en in place of en_b, draws 2.88 uA in power-down at tt and is caught by the powerdown_current row.
+The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and the IF output appears within about 150 ns of the edge (plot below, drawn from the same run). The start-up fault startup_cut_on_en puts the start-up's series pfet on en in place of en_b. In the CI run at a95d2fe it drew 2.88 uA in power-down at tt and was caught by the powerdown_current row. Since bias is drawn, the fault slips the bias layout script and the schematic together. In the run at 097c148 its entry had no build step, so the copy kept the unpatched bias extraction, which did not match the patched schematic. The row then gave no value, signoff did not count the fault as caught, and that run's faults check failed. Commit eff7599 gives the entry its build step (``make extract``). CI_SECOND_FAULT
 
 .. image:: plots/wakeup.png
 
@@ -515,7 +621,7 @@ In MB-OFDM Mode 1 the LO hops among the three channels every symbol, and the sub
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI at a95d2fe)
+   * - Figure (CI at 097c148)
      - Limit
      - tt
      - ss_cold
@@ -524,17 +630,17 @@ In MB-OFDM Mode 1 the LO hops among the three channels every symbol, and the sub
    * - Largest IF difference from 9.47 to 40 ns after the hop, worse direction (dB of the IF tone)
      - at most -20
      - -69.1
-     - -64.1
-     - -59.6
-     - -77.7
+     - -60.3
+     - -60.0
+     - -78.1
    * - Steady IF tone, channel 1 and channel 3 (mV)
      -
-     - 8.77, 8.71
-     - 9.72, 9.64
-     - 9.12, 9.03
-     - 8.37, 8.41
+     - 8.75, 8.68
+     - 9.69, 9.60
+     - 9.07, 8.98
+     - 8.37, 8.40
 
-The difference is -30 to -45 dB right at the hop and falls below -55 dB within about 3 ns at every corner, so the hop has settled well inside the guard interval. The hop from channel 3 to channel 1 gives the larger figure at every corner.
+The difference is -30 to -37 dB right at the hop and falls below -55 dB within about 2 ns at every corner, so the hop has settled well inside the guard interval. The hop from channel 3 to channel 1 gives the larger figure at every corner.
 
 .. image:: plots/hop.png
 
@@ -553,7 +659,7 @@ with each RF pin loaded by r_in in parallel with c_in, each LO pin by r_LO, and 
 
 The model has an EN terminal, loaded by r_en = 140 kohm to VSS. EN is compared with half the supply through a tanh of 50 mV width, and the result multiplies the mixing terms and the whole IF drive. With EN low the model has no gain and no feedthrough, and both IF pins sit at VDD less v_off, where v_off = 0.07 V is the power-down output level that the powerdown bench reads at tt. The model bench runs the model once more with EN low and prints the peak differential output (asleep_if_uv, 0 uV) and the output common mode (asleep_if_cm_v).
 
-The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit a95d2fe, with the IF common-mode filter in place; the intercepts, compression and headroom figures below are from the same run:
+The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit 097c148, with the IF common-mode filter in place; the intercepts, compression and headroom figures below are from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -564,47 +670,47 @@ The model bench (``python3 -m madix.model``) fits the parameters at each corner 
      - ss_hot
      - ff_cold
    * - a1
-     - 3.465
-     - 3.751
-     - 3.416
-     - 3.677
+     - 3.474
+     - 3.770
+     - 3.421
+     - 3.694
    * - a3 (1/V^2)
-     - -6.28
-     - -9.68
-     - -7.69
-     - -7.50
+     - -6.35
+     - -9.83
+     - -7.76
+     - -7.63
    * - a2 (1/V)
-     - 0.0066
-     - 0.0064
-     - 0.0072
-     - 0.0044
+     - 0.0065
+     - 0.0060
+     - 0.0068
+     - 0.0046
    * - r_in (ohm), c_in (fF)
-     - 54.2, 316
-     - 57.9, 308
-     - 62.3, 301
-     - 43.9, 365
+     - 53.9, 317
+     - 57.4, 309
+     - 62.1, 302
+     - 43.6, 367
    * - f_pole (MHz)
-     - 705
-     - 569
-     - 531
-     - 969
+     - 647
+     - 524
+     - 489
+     - 884
    * - LO-to-IF isolation, 1/k_LO (dB)
-     - 82.4
-     - 84.1
-     - 85.9
-     - 78.8
+     - 83.8
+     - 85.4
+     - 87.1
+     - 80.3
    * - Supply coupling k_sup (dB)
-     - -82.5
-     - -83.9
-     - -79.7
-     - -79.4
+     - -115.6
+     - -80.9
+     - -86.4
+     - -87.4
    * - Transistors' own two-tone intercept at -20 dBm (dBm)
-     - 7.68
+     - 7.66
      - 5.59
-     - 5.40
-     - 8.84
+     - 5.37
+     - 8.83
 
-The output pole moved from 1.3 to 2.1 GHz down to 0.53 to 0.97 GHz with the IF common-mode filter, and the LO feedthrough fell by 9.5 to 11.4 dB. The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 2.15, 1.97, 1.40 and 2.85 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to, so the model errs on the safe side.
+The IF common-mode filter moved the output pole from 1.3 to 2.1 GHz down to 0.49 to 0.88 GHz. In the CI run at a95d2fe the filter had also lowered the LO feedthrough by 9.5 to 11.4 dB. The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 2.19, 1.91, 1.41 and 2.99 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to, so the model errs on the safe side.
 
 Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF output is 0.17 to 0.19 V peak differential and the gain has compressed by 0.07 to 0.12 dB. At that level the stage from the source nodes to the load nodes (the switches into their loads) compresses most at every corner, by 0.07 to 0.11 dB, against at most 0.013 dB in the followers and nothing measurable at the input. The headroom that ends first is the follower sinks' at ss_hot, where the IF output's trough is 62 mV above the sinks' vdsat at -15 dBm (against 0.30 V at tt), while the switches keep at least 0.39 V of drain-source voltage. The sweep stops there, so it stays below the output limit at every corner.
 
@@ -632,7 +738,7 @@ Test controller
      - EN and TEST and TSEL
      - the transmission gate from the IF common-mode sense to TPAD
 
-The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Only the inputs are buffered by the flow, because every cell costs the analog benches about as much simulation time as a transistor of the mixer, and the outputs drive only a few switch gates. Figures of the CI run at commit a95d2fe: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.409 ns at the slow corner and 0.143 ns at the fast corner.
+The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Only the inputs are buffered by the flow, because every cell costs the analog benches about as much simulation time as a transistor of the mixer, and the outputs drive only a few switch gates. Figures of the CI run at commit 097c148: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.409 ns at the slow corner and 0.143 ns at the fast corner.
 
 Sweeps outside CI
 -----------------
@@ -722,20 +828,20 @@ Blocks
      - Main values at tt, and their source
    * - mixer_core (drawn)
      - quad of nfet_01v8 48/0.15 um with 12 fingers, 250 ohm tails (twelve 3 kohm res_high_po units), 281 ohm loads, 8.2 pF RF coupling (four MIM squares a side), 1 pF LO coupling and 15 kohm gate-bias resistors
-     - 1.46 mA a side with the LO off, 1.91 mA running (gain bench, CI at a95d2fe)
+     - 1.46 mA a side with the LO off, 1.91 mA running (gain bench, CI at 097c148)
    * - lo_pair (drawn)
      - CML pair 40/0.15 um with 150 ohm res_high_po loads
      - tail current from lo_buffer
-   * - lo_buffer
+   * - lo_buffer (drawn)
      - input coupling and gate bias of the pair, the 92-finger tail set by v(nbias) across a 14 kohm res_high_po through a small amplifier loop, hold by a transmission gate and a pull-down on the tail gate, power-down switches that hold the tail gate at VSS and the amplifier output and the pair's gate bias at VDD and open the gate-bias replica
-     - 5.46 mA with the extracted lo_pair (lo_block bench at tt, commit e8fcadb)
-   * - if_buffer
+     - 5.55 mA into the extracted lo_pair at channel 2 (lo_drive bench at tt, CI at 097c148)
+   * - if_buffer (drawn)
      - nfet_01v8_lvt source followers 200/0.15 um on nfet sinks of 20 nbias units, common-mode filter of 0.5 pF MIM on each core IF node and 2 pF on each output
-     - 2 mA a side by design (20 units of the 100 uA nbias reference)
-   * - bias
+     - 2 mA a side by design (20 units of the 100 uA nbias reference); -1.51 dB at 264 MHz (follower bench at tt, CI at 097c148)
+   * - bias (drawn)
      - cascoded constant-gm reference with res_high_po R_B and start-up, gate-bias replica of one twelfth of a half fed with 120 uA, nbias reference of 100 uA, MIM decoupling, power-down switches that hold the pfet mirror gate at VDD and the core, nbias and vgb at VSS, cut the start-up pull-up and hold its output low
-     - 0.38 mA, 119 uA into the gate-bias replica (bias_block bench at tt, commit e8fcadb)
-   * - test_mux
+     - 0.38 mA, 118.9 uA into the gate-bias replica (bias_currents bench at tt, CI at 097c148)
+   * - test_mux (drawn)
      - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on EN (about 140 kohm), TEST and TSEL
      - no current in normal mode
    * - test_ctrl

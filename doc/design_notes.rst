@@ -120,3 +120,11 @@ The decks never set num_threads, and ngspice 45 as installed runs its device eva
 Unnamed nodes in the start-up window
 ------------------------------------
 The start-up bench dropped every node whose name held '#' when it handed the ramp's final state to the gain window. That also dropped the internal nodes of the test controller's kit cells (like a_61_75#), which then started the window at 0 V, and it would have dropped any unlabelled net of a drawn block in the same way. The bench now carries the kit cells' inner nodes, which ngspice's .ic accepts, leaves out only the models' own internal nodes (m.*), and fails on a net of a listed cell that its layout left unnamed.
+
+Build step of a moved fault
+---------------------------
+In the whole run at 097c148 the faults check missed startup_cut_on_en. Its patch slips the bias layout script and the schematic together, but its entry in signoff/madix.toml had no build step, so the copy kept the unpatched bias extraction. signoff found that extraction no match for the patched schematic and the powerdown row gave no value, which the check does not count as a catch. The entry now has ``build = "make extract"``, as swapped_hold_gate and sink_reference_size have.
+
+CI time with every block drawn
+------------------------------
+The whole ``.ci/run`` at 097c148 took 7,597 s (127 minutes), against 4,477 s at a95d2fe and the issue's aim of 45 minutes. The spec check alone took 6,368 s. Every run kept to one ngspice thread, and the machine's load average stayed near 8. A gain run at tt that took 110 s of analysis time on a lightly loaded host took 220 to 303 s in CI, and one ripple sample took about 955 s, so the eight cores give far less than eight times one core's throughput. A gain run at tt took 110 s of analysis time with lo_buffer still a schematic and 150 s with every block extracted, the second with more of the host busy, so the extraction's own share was not separated. Two changes of solver were tried on the gain deck at tt under CI's load: KLU gave identical printed figures in 336 s against 351 s, and device bypass took 323 s but moved the running tail current by 0.7 %, so neither was adopted. The bench contents were left as they are, since the locked rows set their sample counts and windows.

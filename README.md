@@ -22,45 +22,50 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined in
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` in a fresh clone of commit a95d2fe, which ran `signoff run` on signoff/core.toml and signoff/madix.toml. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted core" means mixer_core and lo_pair as extracted netlists (capacitance only, fingers merged) with the other blocks as schematics and estimated wire loads. signoff's values table marks these whole-circuit rows "schematic", while its notes list the five schematic blocks as simulated with no layout and its netlists folder holds the project's extracted netlists of the two drawn cells. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted-core circuit. That run exited 0 and both configurations ended SIGNOFF PASS, so commit a95d2fe is signed off. The commits after it change only the documents, the plots and the sharing of one test helper. The same run caught its five planted faults: in the core configuration tail_unit_wrong_side (one tail resistor unit wired to the other side's bus, caught by LVS), and in the madix configuration select_without_test (logic_bench 3,712 failed checks), startup_cut_on_en (powerdown_current 2.88 uA at tt), swapped_hold_gate (gain -15.19 dB at ss_hot) and sink_reference_size (the model's iip3 -12.91 dBm at ss_cold).
+Every figure below comes from the whole `.ci/run` in a fresh clone of commit 097c148, which ran `signoff run` on signoff/core.toml and signoff/madix.toml with every analog block drawn and simulated from its extraction. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted" means the six analog blocks as extracted netlists (capacitance only, fingers merged) with estimated wire loads only on the routes between blocks and the test controller as its routed netlist. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted circuit. In that run both configurations passed every row (core 7 of 7, madix 33 of 33), and the faults check caught swapped_hold_gate (gain -15.40 dB at ss_hot), sink_reference_size (the model's iip3 -12.98 dBm at ss_cold), select_without_test (logic_bench 3,712 failed checks) and, in the core configuration, tail_unit_wrong_side (LVS). It missed startup_cut_on_en, whose entry lacked the build step that redraws the slipped bias layout, so the judged bias extraction did not match the patched schematic and the row gave no value. Commit eff7599 adds that build step. The run therefore ended SIGNOFF FAIL on the madix configuration. CI_SECOND_RUN
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
-| function_tt (channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 6.22 dB | tt | extracted core | channels |
-| function | at least 0 dB | 5.70 dB | ss_hot | extracted core | channels |
-| gain (channel 2) | at least 0 dB | 5.72 dB | ss_hot | extracted core | gain |
-| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 11.45 dB | ff_cold | extracted core | match |
-| core_return_loss (core configuration, drawn cells alone) | at least 10 dB | 11.43 dB | ff_cold | extracted core alone | core_match |
-| lo_if_isolation | at least 40 dB | 76.0 dB | tt, 16 samples | extracted core | isolation |
-| supply_current | at most 20 mA | 13.57 mA | tt | extracted core | current |
-| iip3 (4,060 and 4,080 MHz, LO 3,960 MHz) | at least -10 dBm | 3.62 dBm | ss_cold | model | model |
-| supply_rejection | at least 30 dB | 62.0 dB | tt, 16 samples | extracted core | ripple |
-| test_prediction | at most 1.5 dB | 0.21 dB | ff_cold | extracted core | testmode |
-| iip2 (stretch) | at least 30 dBm | 48.8 dBm | tt, 16 samples | model | model |
-| noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 16.26 dB | ss_hot | extracted core | noise |
-| startup (1 us and 100 us ramps) | at least 0 dB | 5.71 dB | ss_hot | extracted core | startup |
-| stability (lowest phase margin of every loop) | at least 45 deg | 56.4 deg | ss_cold | extracted core | stability |
-| model_agreement (channel-2 gain, model less transistors) | at most 1 dB | 0.021 dB | ss_hot | model against extracted core | model |
+| function_tt (channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 6.14 dB | tt | extracted | channels |
+| function | at least 0 dB | 5.56 dB | ss_hot | extracted | channels |
+| gain (channel 2) | at least 0 dB | 5.58 dB | ss_hot | extracted | gain |
+| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 11.41 dB | ff_cold | extracted | match |
+| core_return_loss (core configuration, drawn cells alone) | at least 10 dB | 11.38 dB | ff_cold | extracted | core_match |
+| lo_if_isolation | at least 40 dB | 76.4 dB | tt, 16 samples | extracted | isolation |
+| supply_current | at most 20 mA | 13.57 mA | tt | extracted | current |
+| iip3 (4,060 and 4,080 MHz, LO 3,960 MHz) | at least -10 dBm | 3.67 dBm | ss_cold | model | model |
+| supply_rejection | at least 30 dB | 62.5 dB | tt, 16 samples | extracted | ripple |
+| test_prediction | at most 1.5 dB | 0.22 dB | ss_cold | extracted | testmode |
+| iip2 (stretch) | at least 30 dBm | 51.7 dBm | tt, 16 samples | model | model |
+| noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 16.69 dB | ss_hot | extracted | noise |
+| startup (1 us and 100 us ramps) | at least 0 dB | 5.57 dB | ss_hot | extracted | startup |
+| stability (lowest phase margin of every loop) | at least 45 deg | 64.0 deg | ff_cold | extracted | stability |
+| model_agreement (channel-2 gain, model less transistors) | at most 1 dB | 0.022 dB | ss_cold | model against extracted | model |
 | logic_bench (failed checks, RTL and simulated netlist) | 0 | 0 | tt | RTL, netlist | logic_tb |
 | logic_reset (unknown outputs after power-up) | 0 | 0 | tt | RTL, netlist | logic_tb |
 | logic_route (violations after detailed routing) | 0 | 0 | tt | routed layout | logic_flow |
 | logic_slack_slow (5 % derate) | at least 0 ns | 0.409 ns | slow library, max RC | routed layout | logic_flow |
 | logic_slack_fast (5 % derate) | at least 0 ns | 0.143 ns | fast library, min RC | routed layout | logic_flow |
 | logic_gate_bench, logic_gate_reset (routed netlist in Icarus) | 0 | 0, 0 | tt | routed netlist | logic_flow |
-| gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 4.53 dB | ff_cold at 85 C, 1.62 V | extracted core | gain |
-| return_loss_fast_hot_low | at least 10 dB | 11.97 dB | ff_cold at 85 C, 1.62 V | extracted core | match |
-| test_prediction_held_out | at most 1.5 dB | 0.38 dB | ff_cold at 85 C, 1.62 V | extracted core | testmode |
-| test_prediction_typical_temperatures | at most 1.5 dB | 0.16 dB | tt at 85 C | extracted core | testmode |
-| test_prediction_mismatch | at most 1.5 dB | 0.40 dB | tt, 16 samples | extracted core | testmode |
-| powerdown_current (EN low, LO running) | at most 1 uA | 0.097 uA | tt | extracted core | powerdown |
-| powerdown_current_hot | at most 10 uA | 0.634 uA | ff_cold at 85 C | extracted core | powerdown |
-| sleep_oxide (LO pair, EN low, LO running) | at most 1.98 V | 0.765 V | ss_cold | extracted core | powerdown |
-| wakeup (gain 1 us after EN rises, against EN high throughout) | at most 0.5 dB | 0.007 dB | ss_cold | extracted core | wakeup |
-| en_pulldown (EN high) | at most 20 uA | 15.38 uA | ff_cold | extracted core | wakeup |
-| if_cm_ripple (IF pins' common mode at fLO and 2 fLO) | at most 15 mV | 10.0 mV | ff_cold | extracted core | gain |
-| hop_settling (9.47 to 40 ns after a hop between channels 1 and 3) | at most -20 dB | -59.6 dB | ss_hot | extracted core | hop |
-| lo_rf_isolation | at least 45 dB | 48.9 dB | tt, 16 samples | extracted core | isolation |
-| rf_if_isolation | at least 46.3 dB | 54.6 dB | tt, 16 samples | extracted core | isolation |
+| gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 4.48 dB | ff_cold at 85 C, 1.62 V | extracted | gain |
+| return_loss_fast_hot_low | at least 10 dB | 11.99 dB | ff_cold at 85 C, 1.62 V | extracted | match |
+| test_prediction_held_out | at most 1.5 dB | 0.44 dB | ff_cold at 85 C, 1.62 V | extracted | testmode |
+| test_prediction_typical_temperatures | at most 1.5 dB | 0.16 dB | tt at -40 C | extracted | testmode |
+| test_prediction_mismatch | at most 1.5 dB | 0.29 dB | tt, 16 samples | extracted | testmode |
+| powerdown_current (EN low, LO running) | at most 1 uA | 0.128 uA | tt | extracted | powerdown |
+| powerdown_current_hot | at most 10 uA | 0.699 uA | ff_cold at 85 C | extracted | powerdown |
+| sleep_oxide (LO pair, EN low, LO running) | at most 1.98 V | 0.771 V | ss_cold | extracted | powerdown |
+| wakeup (gain 1 us after EN rises, against EN high throughout) | at most 0.5 dB | 0.007 dB | ss_cold | extracted | wakeup |
+| en_pulldown (EN high) | at most 20 uA | 14.34 uA | ff_cold | extracted | wakeup |
+| if_cm_ripple (IF pins' common mode at fLO and 2 fLO) | at most 15 mV | 8.4 mV | ff_cold | extracted | gain |
+| hop_settling (9.47 to 40 ns after a hop between channels 1 and 3) | at most -20 dB | -60.0 dB | ss_hot | extracted | hop |
+| lo_rf_isolation | at least 45 dB | 48.9 dB | tt, 16 samples | extracted | isolation |
+| rf_if_isolation | at least 46.3 dB | 54.9 dB | tt, 16 samples | extracted | isolation |
+| lo_gate_swing (core configuration, lo_buffer with lo_pair, channels 1 to 3) | 0.28 to 0.42 V | 0.324 to 0.393 V | ss_hot, ss_cold | extracted block | lo_drive |
+| bias_replica_current (core configuration) | 75 to 170 uA | 84.9 to 126.5 uA | ss_cold, ff_cold | extracted block | bias_currents |
+| bias_reference_current (core configuration) | 64 to 145 uA | 73.4 to 106.4 uA | ss_cold, ff_cold | extracted block | bias_currents |
+| follower_gain at 264 MHz (core configuration) | at least -2.3 dB | -1.77 dB | ss_hot | extracted block | follower |
+| replica_current through the pad gate (core configuration) | 150 to 350 uA | 182.3 to 315.4 uA | ss_cold, ff_cold | extracted block | replica |
 
 Anything not met stands, with its reason, in `signoff/pending`, which CI prints. It holds no row now.
 
@@ -92,4 +97,4 @@ The last four run outside CI, and their results are recorded in the datasheet. `
 
 The project needs the sign-off command `signoff`, ngspice 45, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
-The whole `.ci/run` in a fresh clone of commit a95d2fe took 4,477 s (75 minutes) on this machine's 8 cores, with the planted faults included, against an aim of 30 minutes. Its madix spec check took 3,893 s and its faults 502 s. The same host ran a gain bench of the commit before the enable about twice as slowly as the host of the run at 1f81d9c (28 minutes), and the rest of the rise comes from the added power-down, wake-up and hop benches and the test controller's cells (doc/design_notes.rst, CI time). The aim is missed. The benches print their own CPU time as `cpu_s`, and ripple (16 samples) and the model bench (20 runs) take the most.
+The whole `.ci/run` in a fresh clone of commit 097c148 took 7,597 s (127 minutes) on this machine's 8 cores, with the planted faults included, against the aim of 45 minutes. Its madix spec check took 6,368 s and its faults 820 s. Every ngspice run now keeps to one thread, so eight runs use the eight cores, yet a gain run at tt that takes 110 s alone took 220 to 300 s of wall time among the other seven. The aim is missed, and no bench was cut for it (doc/design_notes.rst, CI time with every block drawn). The benches print their own CPU time as `cpu_s`, and ripple (16 samples of about 950 s under load), the test-mode bench (23 runs) and the model bench (20 runs) take the most. CI_SECOND_TIME
