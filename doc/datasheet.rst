@@ -609,7 +609,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - 8.87
      - 14.34
 
-The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and the IF output appears within about 150 ns of the edge (plot below, drawn from the same run). The start-up fault startup_cut_on_en puts the start-up's series pfet on en in place of en_b. In the CI run at a95d2fe it drew 2.88 uA in power-down at tt and was caught by the powerdown_current row. Since bias is drawn, the fault slips the bias layout script and the schematic together. In the run at 097c148 its entry had no build step, so the copy kept the unpatched bias extraction, which did not match the patched schematic. The row then gave no value, signoff did not count the fault as caught, and that run's faults check failed. Commit eff7599 gives the entry its build step (``make extract``). CI_SECOND_FAULT
+The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and the IF output appears within about 150 ns of the edge (plot below, drawn from the same run). The start-up fault startup_cut_on_en puts the start-up's series pfet on en in place of en_b. In the CI run at a95d2fe it drew 2.88 uA in power-down at tt and was caught by the powerdown_current row. Since bias is drawn, the fault slips the bias layout script and the schematic together. In the run at 097c148 its entry had no build step, so the copy kept the unpatched bias extraction, which did not match the patched schematic. The row then gave no value, signoff did not count the fault as caught, and that run's faults check failed. Commit eff7599 gives the entry its build step (``make extract``). On a copy of eff7599 with the patch applied, ``make extract`` and the powerdown bench at tt read 2.91 uA, so the row catches the fault.
 
 .. image:: plots/wakeup.png
 

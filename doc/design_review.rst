@@ -207,7 +207,7 @@ The plan for drawing every analog block had two faults, found by reading it befo
      - serious
      - swapped_hold_gate patches cells/lo_buffer.spice and sink_reference_size patches cells/if_buffer.spice. Once those cells have layout keys the schematic is never simulated, so neither fault is caught and the faults check fails. startup_cut_on_en patches cells/bias.spice in the same way.
      - Each fault is a slip in the cell's layout script (``HOLD_GATES`` in layout/lo_buffer.py, ``SINK_FINGERS`` in layout/if_buffer.py, the start-up pfet's gate bar in layout/bias.py) carried into the schematic, because ``signoff extract`` writes no netlist for a layout that fails its match. Each entry's build step (``make extract``) redraws, re-extracts and merges the fingers.
-     - faults check (CI): swapped_hold_gate caught by gain (-15.40 dB at ss_hot), sink_reference_size by iip3 (-12.98 dBm at ss_cold). startup_cut_on_en was missed in that run because its entry had no build step, and eff7599 adds it. CI_SECOND_FAULT
+     - faults check (CI): swapped_hold_gate caught by gain (-15.40 dB at ss_hot), sink_reference_size by iip3 (-12.98 dBm at ss_cold). startup_cut_on_en was missed in that run because its entry had no build step, and eff7599 adds it. On a copy of eff7599 with the patch applied, ``make extract`` and the powerdown bench at tt read powerdown_current 2.91 uA (limit 1 uA).
    * - B3
      - serious
      - Magic names unlabelled nets like a_123_n456#. The stability bench opens loops at ota_out, ref, pgate, ngate, kick, drain1 and drain2, so it finds no loop in a drawn bias or lo_buffer, and the start-up bench drops '#' nodes, so an unlabelled net would start the gain window at 0 V.

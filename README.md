@@ -22,7 +22,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined in
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` in a fresh clone of commit 097c148, which ran `signoff run` on signoff/core.toml and signoff/madix.toml with every analog block drawn and simulated from its extraction. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted" means the six analog blocks as extracted netlists (capacitance only, fingers merged) with estimated wire loads only on the routes between blocks and the test controller as its routed netlist. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted circuit. In that run both configurations passed every row (core 7 of 7, madix 33 of 33), and the faults check caught swapped_hold_gate (gain -15.40 dB at ss_hot), sink_reference_size (the model's iip3 -12.98 dBm at ss_cold), select_without_test (logic_bench 3,712 failed checks) and, in the core configuration, tail_unit_wrong_side (LVS). It missed startup_cut_on_en, whose entry lacked the build step that redraws the slipped bias layout, so the judged bias extraction did not match the patched schematic and the row gave no value. Commit eff7599 adds that build step. The run therefore ended SIGNOFF FAIL on the madix configuration. CI_SECOND_RUN
+Every figure below comes from the whole `.ci/run` in a fresh clone of commit 097c148, which ran `signoff run` on signoff/core.toml and signoff/madix.toml with every analog block drawn and simulated from its extraction. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted" means the six analog blocks as extracted netlists (capacitance only, fingers merged) with estimated wire loads only on the routes between blocks and the test controller as its routed netlist. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted circuit. In that run both configurations passed every row (core 7 of 7, madix 33 of 33), and the faults check caught swapped_hold_gate (gain -15.40 dB at ss_hot), sink_reference_size (the model's iip3 -12.98 dBm at ss_cold), select_without_test (logic_bench 3,712 failed checks) and, in the core configuration, tail_unit_wrong_side (LVS). It missed startup_cut_on_en, whose entry lacked the build step that redraws the slipped bias layout, so the judged bias extraction did not match the patched schematic and the row gave no value. Commit eff7599 adds that build step. The run therefore ended SIGNOFF FAIL on the madix configuration. A second whole run, in a fresh clone of eff7599, was started after that fix. When this was written its core configuration had ended SIGNOFF PASS and its madix spec check was still running, so no figure here comes from it. On a copy of eff7599 with the patch of startup_cut_on_en applied, `make extract` and the powerdown bench at tt read powerdown_current 2.91 uA against the limit of 1 uA, so the row catches the fault.
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
@@ -97,4 +97,4 @@ The last four run outside CI, and their results are recorded in the datasheet. `
 
 The project needs the sign-off command `signoff`, ngspice 45, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
-The whole `.ci/run` in a fresh clone of commit 097c148 took 7,597 s (127 minutes) on this machine's 8 cores, with the planted faults included, against the aim of 45 minutes. Its madix spec check took 6,368 s and its faults 820 s. Every ngspice run now keeps to one thread, so eight runs use the eight cores, yet a gain run at tt that takes 110 s alone took 220 to 300 s of wall time among the other seven. The aim is missed, and no bench was cut for it (doc/design_notes.rst, CI time with every block drawn). The benches print their own CPU time as `cpu_s`, and ripple (16 samples of about 950 s under load), the test-mode bench (23 runs) and the model bench (20 runs) take the most. CI_SECOND_TIME
+The whole `.ci/run` in a fresh clone of commit 097c148 took 7,597 s (127 minutes) on this machine's 8 cores, with the planted faults included, against the aim of 45 minutes. Its madix spec check took 6,368 s and its faults 820 s. Every ngspice run now keeps to one thread, so eight runs use the eight cores, yet a gain run at tt that takes 110 s alone took 220 to 300 s of wall time among the other seven. The aim is missed, and no bench was cut for it (doc/design_notes.rst, CI time with every block drawn). The benches print their own CPU time as `cpu_s`, and ripple (16 samples of about 950 s under load), the test-mode bench (23 runs) and the model bench (20 runs) take the most. The second run, at eff7599, had not finished when this was written.
