@@ -31,14 +31,15 @@ save v(ifp) v(ifn)
 alterparam chan_from=1
 alterparam chan_to=3
 reset
-tran 5p 140n 0 5p
+* 10 ps maximum step, 25 points a channel-2 lo period; the gain reads 0.05 dB above a 5 ps run (design notes, Time step)
+tran 10p 140n 0 10p
 write hop_1to3.raw v(ifp) v(ifn)
 rusage time
 
 alterparam chan_from=3
 alterparam chan_to=1
 reset
-tran 5p 140n 0 5p
+tran 10p 140n 0 10p
 write hop_3to1.raw v(ifp) v(ifn)
 rusage time
 
@@ -46,14 +47,14 @@ rusage time
 alterparam chan_from=3
 alterparam chan_to=3
 reset
-tran 5p 140n 0 5p
+tran 10p 140n 0 10p
 write steady_ch3.raw v(ifp) v(ifn)
 rusage time
 
 alterparam chan_from=1
 alterparam chan_to=1
 reset
-tran 5p 140n 0 5p
+tran 10p 140n 0 10p
 write steady_ch1.raw v(ifp) v(ifn)
 rusage time
 .endc

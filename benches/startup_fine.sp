@@ -1,4 +1,4 @@
-madix channel-2 gain after a 1 us supply ramp, 5 ps step throughout
+madix channel-2 gain after a 1 us supply ramp, 10 ps step throughout
 .include ../cells/madix.spice
 .include common/pins.spice
 .include common/lo.spice
@@ -13,7 +13,8 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 5p 1.4u 0 5p
+* 10 ps maximum step, 25 points a channel-2 lo period; the gain reads 0.05 dB above a 5 ps run (design notes, Time step)
+tran 10p 1.4u 0 10p
 write startup_1us.raw v(ifp) v(ifn) v(rfp) v(rfn)
 rusage time
 .endc

@@ -14,14 +14,15 @@ vdd vdd 0 {vdd}
 set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn) i(ven)
-tran 5p 1.3u 0 5p
+* 10 ps maximum step, 25 points a channel-2 lo period; the gain reads 0.05 dB above a 5 ps run (design notes, Time step)
+tran 10p 1.3u 0 10p
 write wakeup.raw v(ifp) v(ifn) v(rfp) v(rfn)
 rusage time
 
 * the same window with en high throughout
 alterparam enlevel=1
 reset
-tran 5p 350n 0 5p
+tran 10p 350n 0 10p
 write awake.raw v(ifp) v(ifn) v(rfp) v(rfn) i(ven)
 rusage time
 .endc

@@ -1,5 +1,6 @@
 """Writes the project's extracted netlist of a drawn cell from Magic's: the gate fingers of each transistor are
-merged into one instance with nf, and every other line, capacitors among them, is kept as Magic wrote it.
+merged into one instance with nf, a dummy whose four terminals are all on one net is left out, and every other
+line, capacitors among them, is kept as Magic wrote it.
 
 python3 layout/merge_fingers.py build/extracted/mixer_core.spice build/merged/mixer_core.spice
 """
@@ -72,6 +73,11 @@ def merge(text):
             kept.append(line)
             continue
         drain, gate, source, bulk, model, parameters = device
+        # a dummy tied off with drain, gate, source and bulk on one rail has no voltage across any of its
+        # junctions or its oxide, so it carries no current and loads no net; the schematic has no such device,
+        # and simulating it cost a quarter of the analog transistors' evaluations in every bench
+        if len({drain, gate, source, bulk}) == 1:
+            continue
         key = (model, gate, bulk, frozenset((drain, source)), parameters["l"])
         if key not in groups:
             groups[key] = {"drain": drain, "source": source, "count": 0, **{name: 0.0 for name in SUMMED}}
@@ -85,7 +91,7 @@ def merge(text):
         group["pd"] += parameters["ps" if flipped else "pd"]
         group["ps"] += parameters["pd" if flipped else "ps"]
     if not order:
-        raise NetlistError("the subcircuit holds no transistor")
+        raise NetlistError("the subcircuit holds no transistor that is not a shorted dummy")
 
     merged = []
     for index, key in enumerate(order):

@@ -3,7 +3,9 @@ fitted to it, and the model alone with two equal tones for its intercepts."""
 
 import math
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy
 
@@ -64,23 +66,26 @@ op
 let sink_vdsat_v = @m.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 print sink_vdsat_v
 save {saved}
-tran 5p {small_stop} 0 5p
+tran 10p {small_stop} 0 10p
 rusage time
 write small.raw {saved}
 alterparam small=0
-alterparam comp=1
+{compression}alterparam pair=1
 reset
-tran 5p {compression_stop} 0 5p
-rusage time
-write compression.raw {saved}
-alterparam comp=0
-alterparam pair=1
-reset
-tran 5p {two_tone_stop} 0 5p
+tran 10p {two_tone_stop} 0 10p
 write two_tone.raw {saved}
 rusage time
 .endc
 .end
+"""
+
+# the compression sweep, which only the corners run
+COMPRESSION_RUN = """alterparam comp=1
+reset
+tran 10p {compression_stop} 0 10p
+rusage time
+write compression.raw {saved}
+alterparam comp=0
 """
 
 MODEL_DECK = """* model bench, the verilog-a model alone
@@ -366,7 +371,8 @@ def two_tone(waves, dbm):
 
 
 def fit(small, cubic, pair):
-    """Model parameters from the three transistor runs."""
+    """Model parameters from the transistor runs. Without a compression sweep (cubic None, a mismatch sample)
+    the cubic term is zero: the second-order intercept that a sample is judged on does not hang on it."""
     gains = {tone: 10 ** (gain / 20) for tone, gain in small["gains_db"].items()}
     direct, pole = fit_pole(gains)
     switching = switching_fundamental(small["lo_pin_v"], SWITCH_V)
@@ -375,17 +381,34 @@ def fit(small, cubic, pair):
     a2 = pair["second_v"] / (pair["pins_v"][0] * pair["pins_v"][1] * response)
     return {
         "rin": small["rin"], "cin": small["cin"], "rlo": small["rlo"],
-        "a1": a1, "a2": a2, "a3": cubic["cubic"] * a1, "vsw": SWITCH_V,
+        "a1": a1, "a2": a2, "a3": 0.0 if cubic is None else cubic["cubic"] * a1, "vsw": SWITCH_V,
         "fpole": min(pole, 1e12), "vcm": small["vcm"], "klo": small["klo"], "ksup": small["ksup"],
     }
 
 
-def transistor_runs(folder, header, netlist):
+def mismatch_sample(header):
+    """True when the header that signoff hands the run switches the kit's mismatch on (a fixed-seed sample),
+    False at a corner; a header that does not set the switch is refused."""
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError:
+        raise MeasurementError(f"no model header {header}") from None
+    found = re.findall(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasurementError(f"{header} sets MC_MM_SWITCH {len(found)} times, not once")
+    try:
+        return float(found[0]) != 0
+    except ValueError:
+        raise MeasurementError(f"{header}: MC_MM_SWITCH={found[0]} is not a number") from None
+
+
+def transistor_runs(folder, header, netlist, sweep):
+    """The small-signal and two-tone runs, with the compression sweep between them where sweep is set."""
+    stops = {"small_stop": f"{plan.SETTLE_S + plan.WINDOW_S:g}", "two_tone_stop": f"{two_tone_window()[1]:g}"}
+    compression = COMPRESSION_RUN.format(compression_stop=f"{compression_windows()[-1][1]:g}", saved=SAVED) if sweep else ""
     text = TRANSISTOR_DECK.format(
         header=header, netlist=netlist, root=ROOT, lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, supply_v=SUPPLY_TONE_V,
-        supply_hz=SUPPLY_TONE_HZ, sources=rf_sources(), saved=SAVED,
-        small_stop=f"{plan.SETTLE_S + plan.WINDOW_S:g}", compression_stop=f"{compression_windows()[-1][1]:g}",
-        two_tone_stop=f"{two_tone_window()[1]:g}")
+        supply_hz=SUPPLY_TONE_HZ, sources=rf_sources(), saved=SAVED, compression=compression, **stops)
     log = simulate(folder, "transistors", text)
     found = [line for line in log.read_text(errors="replace").splitlines() if line.strip().startswith("sink_vdsat_v")]
     try:
@@ -421,10 +444,13 @@ def main():
     except KeyError:
         raise MeasurementError("SIGNOFF_VDD is not set; the bench runs under signoff") from None
 
-    log, sink_vdsat = transistor_runs(folder, header, netlist)
+    # a mismatch sample is judged on the iip2 row alone, so it skips the compression sweep, which feeds only the
+    # cubic term and the iip3 row that the corners judge
+    sample = mismatch_sample(header)
+    log, sink_vdsat = transistor_runs(folder, header, netlist, sweep=not sample)
     seconds = sum(analysis_times(log))
     small = small_signal(read(folder / "small.raw"))
-    cubic = compression(read(folder / "compression.raw"), sink_vdsat)
+    cubic = None if sample else compression(read(folder / "compression.raw"), sink_vdsat)
     pair = two_tone(read(folder / "two_tone.raw"), TWO_TONE_DBM)
     parameters = fit(small, cubic, pair)
 
@@ -438,8 +464,9 @@ def main():
     intercepts = two_tone(read(folder / "model_two_tone.raw"), MODEL_TWO_TONE_DBM)
     asleep = asleep_output(read(folder / "model_asleep.raw"))
 
-    # figures of the model
-    emit("iip3_dbm", intercepts["iip3_dbm"])
+    # figures of the model; without the cubic term a sample prints no third-order figure
+    if not sample:
+        emit("iip3_dbm", intercepts["iip3_dbm"])
     emit("iip2_dbm", intercepts["iip2_dbm"])
     emit("cg_model_db", model_gain)
     emit("cg_error_db", abs(model_gain - transistor_gain))
@@ -450,29 +477,31 @@ def main():
     emit("cg_transistor_db", transistor_gain)
     emit("iip3_transistor_dbm", pair["iip3_dbm"])
     emit("iip2_transistor_dbm", pair["iip2_dbm"])
-    emit("compression_top_dbm", COMPRESSION_DBM[-1])
-    emit("compression_top_db", cubic["top_db"])
-    emit("compression_top_if_v", cubic["top_output_v"])
-    for stage in STAGES:
-        emit(f"compression_{stage}_db", cubic["stages_db"][stage])
-    number, name = limiting_stage(cubic["stages_db"])
-    emit("limit_stage", number)
-    print(f"the {name} stage compresses most at {COMPRESSION_DBM[-1]:g} dBm", file=sys.stderr)
-    emit("switch_vds_min_v", cubic["switch_vds_min_v"])
-    emit("sink_margin_v", cubic["sink_margin_v"])
+    if cubic is not None:
+        emit("compression_top_dbm", COMPRESSION_DBM[-1])
+        emit("compression_top_db", cubic["top_db"])
+        emit("compression_top_if_v", cubic["top_output_v"])
+        for stage in STAGES:
+            emit(f"compression_{stage}_db", cubic["stages_db"][stage])
+        number, name = limiting_stage(cubic["stages_db"])
+        emit("limit_stage", number)
+        print(f"the {name} stage compresses most at {COMPRESSION_DBM[-1]:g} dBm", file=sys.stderr)
+        emit("switch_vds_min_v", cubic["switch_vds_min_v"])
+        emit("sink_margin_v", cubic["sink_margin_v"])
 
     # fitted parameters
     emit("a1", parameters["a1"])
     emit("a2_per_v", parameters["a2"])
-    emit("a3_per_v2", parameters["a3"])
+    if cubic is not None:
+        emit("a3_per_v2", parameters["a3"])
     emit("rin_ohm", parameters["rin"])
     emit("cin_ff", parameters["cin"] * 1e15)
     emit("fpole_mhz", parameters["fpole"] / 1e6)
     emit("lo_pin_v", small["lo_pin_v"])
     emit("lo_if_db", -db20(parameters["klo"]))
     emit("supply_coupling_db", db20(parameters["ksup"]))
-    emit("transistor_tran_ns", 1e9 * (plan.SETTLE_S + plan.WINDOW_S + compression_windows()[-1][1] + plan.SETTLE_S
-                                      + TWO_TONE_WINDOW_S))
+    sweep_s = compression_windows()[-1][1] if cubic is not None else 0.0
+    emit("transistor_tran_ns", 1e9 * (plan.SETTLE_S + plan.WINDOW_S + sweep_s + plan.SETTLE_S + TWO_TONE_WINDOW_S))
     emit("cpu_s", seconds + sum(analysis_times(log)))
 
 

@@ -1,5 +1,6 @@
-"""Start-up bench: the supply ramps with lo and rf off at a 1 ns step, and the channel-2 gain window then runs
-at 5 ps from the state that the ramp left, taken over as an initial condition on every node."""
+"""Start-up bench: the supply ramps with lo and rf off (at a 1 ns maximum step for the 1 us ramp and 10 ns for
+the 100 us one), and the channel-2 gain window then runs at 10 ps from the state that the ramp left, taken over as
+an initial condition on every node."""
 
 import os
 import re
@@ -15,6 +16,9 @@ from madix.rawfile import read
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMPS_S = {"1us": 1e-6, "100us": 100e-6}
+# maximum step of each ramp: at tt the 100 us ramp ends within 23 uV of its 1 ns run on every node, in a
+# fifteenth of the time (design notes, Time step)
+RAMP_STEPS_S = {"1us": 1e-9, "100us": 10e-9}
 CELL_NET = re.compile(r"^xdut\.(x\w+)\.([^.]+)$")
 UNNAMED = re.compile(r"#|^net_|^a_\d+_n?\d+")
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|no convergence")
@@ -52,9 +56,10 @@ def unnamed(node):
 def ramp(folder, common, label, seconds):
     """Ramp with lo and rf off, keeping only its last nanosecond."""
     end = seconds + plan.STARTUP_QUIET_S
+    step = RAMP_STEPS_S[label]
     text = (f"* supply ramp of {label}\n{common}.param alo=0 arf=0\n"
             f"vdd vdd 0 pwl(0 0 {seconds:g} {{vdd}})\n"
-            f".control\nset num_threads=1\nset filetype=binary\ntran 1n {end:g} {end - 1e-9:g} 1n\nwrite ramp_{label}.raw all\nrusage time\n.endc\n.end\n")
+            f".control\nset num_threads=1\nset filetype=binary\ntran 1n {end:g} {end - 1e-9:g} {step:g}\nwrite ramp_{label}.raw all\nrusage time\n.endc\n.end\n")
     log = simulate(folder, f"ramp_{label}", text)
     waves = read(folder / f"ramp_{label}.raw")
     state = {}
@@ -70,11 +75,11 @@ def ramp(folder, common, label, seconds):
 
 
 def window(folder, common, label, state):
-    """The gain window at 5 ps, started from the ramp's final state with the supply held at its end value."""
+    """The gain window at 10 ps, started from the ramp's final state with the supply held at its end value."""
     conditions = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
     stop = plan.SETTLE_S + plan.WINDOW_S
     text = (f"* gain window after the ramp of {label}\n{common}.param alo=0.447 arf=4m\nvdd vdd 0 {{vdd}}\n{conditions}\n"
-            f".control\nset num_threads=1\nset filetype=binary\nsave v(ifp) v(ifn) v(rfp) v(rfn)\ntran 5p {stop:g} 0 5p uic\n"
+            f".control\nset num_threads=1\nset filetype=binary\nsave v(ifp) v(ifn) v(rfp) v(rfn)\ntran 10p {stop:g} 0 10p uic\n"
             f"write window_{label}.raw v(ifp) v(ifn) v(rfp) v(rfn)\nrusage time\n.endc\n.end\n")
     log = simulate(folder, f"window_{label}", text)
     return gain_window(folder / f"window_{label}.raw", plan.LO_HZ[2]), log

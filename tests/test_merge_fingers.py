@@ -25,6 +25,30 @@ def test_fingers_merge_with_scaled_numbers():
     assert "C0 d vss 1.5f" in merged
 
 
+DUMMIES = """* cell with dummies, extracted by Magic
+.subckt cell d g s vss
+X0 d g s vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=0.5
+X1 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=0.5
+X2 d vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=0.5
+.ends
+"""
+
+
+def test_shorted_dummy_is_left_out_and_a_dummy_on_a_signal_net_kept():
+    merged = merge_fingers.merge(DUMMIES)
+    devices = [line for line in merged.splitlines() if line.startswith("xm")]
+    assert len(devices) == 2
+    assert not any(line.split()[1:5] == ["vss"] * 4 for line in devices)
+    # the dummy whose drain sits on d loads d with its junction, so it stays
+    assert any(line.split()[1:5] == ["d", "vss", "vss", "vss"] for line in devices)
+
+
+def test_cell_of_shorted_dummies_alone_is_refused():
+    only = DUMMIES.replace("X0 d g s vss", "X0 vss vss vss vss").replace("X2 d vss", "X2 vss vss")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(only)
+
+
 @pytest.mark.parametrize("text", ["1.2.3", "k", "1x", ""])
 def test_bad_number_is_refused(text):
     with pytest.raises(merge_fingers.NetlistError):

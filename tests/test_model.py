@@ -193,6 +193,52 @@ def test_fit_recovers_the_gain():
     assert parameters["a2"] == pytest.approx(1e-5 / (0.05 * 0.05 * response))
 
 
+def test_fit_without_a_sweep_has_no_cubic_term():
+    small = {"gains_db": {tone: 6.0 for tone in plan.IF_TONES_HZ},
+             "lo_pin_v": 0.8, "rin": 55.0, "cin": 3e-13, "rlo": 450.0, "klo": 1e-4, "ksup": 1e-4, "vcm": 0.55}
+    parameters = model.fit(small, None, {"second_v": 1e-5, "pins_v": [0.05, 0.05]})
+    assert parameters["a3"] == 0.0
+    assert parameters["a1"] > 0
+
+
+@pytest.mark.parametrize("text, sample", [(".param MC_MM_SWITCH=1\n.option seed=3\n", True),
+                                          (".param MC_MM_SWITCH=0\n.option seed=1\n", False),
+                                          (".PARAM mc_mm_switch = 1\n", True)])
+def test_mismatch_sample_read_from_the_header(tmp_path, text, sample):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    assert model.mismatch_sample(header) is sample
+
+
+@pytest.mark.parametrize("text", ["", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=on\n"])
+def test_header_without_one_mismatch_switch_is_refused(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(MeasurementError):
+        model.mismatch_sample(header)
+
+
+def test_missing_header_is_refused(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.mismatch_sample(tmp_path / "none.spice")
+
+
+def test_sample_deck_has_no_compression_sweep(tmp_path, monkeypatch):
+    decks = {}
+
+    def capture(folder, name, text):
+        decks[name] = text
+        raise MeasurementError("stopped once the deck is written")
+
+    monkeypatch.setattr(model, "simulate", capture)
+    for sweep in (True, False):
+        decks.clear()
+        with pytest.raises(MeasurementError):
+            model.transistor_runs(tmp_path, "header.spice", "netlist.spice", sweep)
+        assert ("write compression.raw" in decks["transistors"]) is sweep
+        assert decks["transistors"].count("tran 10p") == (3 if sweep else 2)
+
+
 def test_main_needs_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
