@@ -37,8 +37,7 @@ set held = "$&it_held_ma"
 alterparam testlevel=0
 reset
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.sa) i(vsense)
-* 5 ps maximum step for the specification's gain row, an estimated 0.02 dB above the zero-step limit; the other lo
-* benches run at 10 ps (design notes, Time step)
+* 5 ps maximum step for the gain row, where the other lo benches take 10 ps (design notes, Time step)
 tran 5p 350n 0 5p
 meas tran it_run avg i(vsense) from=100n to=350n
 let it_run_ma = 12e3*it_run

@@ -19,7 +19,7 @@ rrfn srfn rfn 50
 set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn)
-* 10 ps maximum step, 25 points a channel-2 lo period; the gain reads 0.05 dB above a 5 ps run (design notes, Time step)
+* 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
 tran 10p 1300n 0 10p
 write ripple.raw v(ifp) v(ifn) v(rfp) v(rfn)
 rusage time

@@ -47,7 +47,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-Every value in this section comes from the whole ``.ci/run`` in a fresh clone of commit 097c148 (``signoff run`` on signoff/core.toml and signoff/madix.toml). Every analog block is simulated from its extraction (capacitance only, fingers merged), estimated wire loads remain only on the routes between blocks, and the test controller is its routed netlist. signoff's notes list only test_ctrl as simulated from its SPICE netlist, with no layout extracted. Every row comes from the extracted circuit except those marked as from the model. Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz.
+Every value in this section comes from the whole ``.ci/run`` in a fresh clone of commit 9da8623 (``signoff run`` on signoff/core.toml and signoff/madix.toml). Every analog block is simulated from its extraction (capacitance only, fingers merged, shorted dummies left out), estimated wire loads remain only on the routes between blocks, and the test controller is its routed netlist. signoff's notes list only test_ctrl as simulated from its SPICE netlist, with no layout extracted. Every row comes from the extracted circuit except those marked as from the model. Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz. The gain bench runs at a 5 ps maximum step and the other LO benches at 10 ps, which reads the gain about 0.05 dB higher, so the two gain rows differ by that much at channel 2.
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +68,10 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - gain
    * - Conversion gain, channels 1 to 3 (dB)
      - at least 0
-     - 6.14
-     - 6.54
-     - 5.56
-     - 6.92
+     - 6.18
+     - 6.59
+     - 5.59
+     - 6.96
      - channels
    * - Differential return loss, 3.1 to 4.9 GHz (dB)
      - at least 10
@@ -89,10 +89,10 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - core_match
    * - Gain after a supply ramp, worst of 1 us and 100 us (dB)
      - at least 0
-     - 6.15
-     - 6.54
-     - 5.57
-     - 6.99
+     - 6.19
+     - 6.58
+     - 5.61
+     - 7.03
      - startup
    * - Lowest phase margin of the feedback loops (degrees)
      - at least 45
@@ -103,31 +103,31 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - stability
    * - Test-mode prediction error (dB)
      - at most 1.5
-     - 0.04
-     - 0.22
-     - 0.18
-     - 0.19
+     - 0.09
+     - 0.17
+     - 0.14
+     - 0.24
      - testmode
    * - IIP3, tones at 4,060 and 4,080 MHz, LO at 3,960 MHz, per-tone available power (dBm), model
      - at least -10
      - 5.47
-     - 3.67
-     - 3.96
+     - 3.63
+     - 3.94
      - 5.84
      - model
    * - Model less transistors, channel-2 conversion gain (dB), model
      - at most 1
-     - 0.020
-     - 0.022
-     - 0.020
-     - 0.012
+     - 0.016
+     - 0.023
+     - 0.025
+     - 0.014
      - model
    * - IIP2 without mismatch (dBm), model
      - (judged under mismatch)
-     - 57.9
-     - 58.5
-     - 56.2
-     - 62.4
+     - 57.6
+     - 58.7
+     - 56.3
+     - 61.8
      - model
    * - DSB noise figure, estimate from .noise with the switches frozen (dB)
      - at most 20 (stretch)
@@ -145,17 +145,17 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - gain
    * - IF difference after a hop between channels 1 and 3, worse direction (dB of the IF tone)
      - at most -20
-     - -69.1
-     - -60.3
-     - -60.0
-     - -78.1
+     - -69.3
+     - -59.8
+     - -60.1
+     - -75.5
      - hop
    * - Gain 1 us after EN rises, less the gain with EN high throughout (dB)
      - at most 0.5
-     - 0.006
-     - 0.007
-     - 0.006
-     - 0.006
+     - 0.026
+     - 0.026
+     - 0.026
+     - 0.026
      - wakeup
    * - Supply current with EN low and the LO running (uA)
      - at most 1 at tt
@@ -168,7 +168,7 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - at most 1.98
      - 0.674
      - 0.771
-     - 0.668
+     - 0.669
      - 0.703
      - powerdown
    * - EN pull-down current with EN high (uA)
@@ -180,10 +180,10 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - wakeup
    * - LO amplitude at the quad gates, channels 1 to 3 (V peak)
      - 0.28 to 0.42 (budget)
-     - 0.335 to 0.364
-     - 0.344 to 0.378
-     - 0.312 to 0.346
-     - 0.358 to 0.380
+     - 0.333 to 0.363
+     - 0.342 to 0.377
+     - 0.310 to 0.345
+     - 0.355 to 0.379
      - channels
    * - Running tail current a side (mA)
      -
@@ -229,27 +229,27 @@ At the typical corner only:
      - current
    * - LO-to-IF isolation, worst of 16 mismatch samples (dB)
      - at least 40
-     - 76.4
+     - 71.4
      - isolation
    * - LO-to-RF isolation, 0 dBm available against the LO power across the RF pins, worst of 16 mismatch samples (dB)
      - at least 45
-     - 48.9
+     - 49.4
      - isolation
    * - RF-to-IF isolation, RF tone at 4,100 MHz, worst of 16 mismatch samples (dB)
      - at least 46.3
-     - 54.9
+     - 55.0
      - isolation
    * - Rejection of a 10 mV, 1 MHz supply ripple, worst of 16 mismatch samples (dB)
      - at least 30
-     - 62.5
+     - 62.0
      - ripple
    * - Test-mode prediction error, worst of 16 mismatch samples (dB)
      - at most 1.5
-     - 0.29
+     - 0.35
      - testmode
    * - IIP2, worst of 16 mismatch samples (dBm), model
      - at least 30 (stretch)
-     - 51.7
+     - 50.5
      - model
    * - Supply current with EN low, fast transistors and low resistors at 85 C and 1.98 V (uA)
      - at most 10
@@ -257,10 +257,10 @@ At the typical corner only:
      - powerdown
    * - LO voltage at the pins (V peak differential)
      -
-     - 0.880
+     - 0.876
      - isolation
 
-The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF isolation is the differential LO phasor across the RF pins taken as power into the 100 ohm termination. The RF pins also carry 38.1 to 42.5 mV of common mode at 2 fLO, because the source nodes follow the higher gate, and that common mode is not counted as leakage. The IF offset is the differential DC at the IF pins with the LO running. It has no limit, and the baseband must take it. The four worst LO-to-RF samples are among the five with the largest IF offset, because the switches' threshold mismatch sets both.
+The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF isolation is the differential LO phasor across the RF pins taken as power into the 100 ohm termination. The RF pins also carry 34.7 to 40.1 mV of common mode at 2 fLO, because the source nodes follow the higher gate, and that common mode is not counted as leakage. The IF offset is the differential DC at the IF pins with the LO running. It has no limit, and the baseband must take it. The four worst LO-to-RF samples are among the five with the largest IF offset, because the switches' threshold mismatch sets both.
 
 .. list-table::
    :header-rows: 1
@@ -271,27 +271,27 @@ The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF i
      - Mean
      - Sigma
    * - LO-to-RF isolation (dB)
-     - 48.9
-     - 57.8
-     - 55.1
+     - 49.4
+     - 58.2
+     - 55.3
      - 3.0
    * - RF-to-IF isolation (dB)
-     - 54.9
-     - 66.5
-     - 59.5
-     - 3.4
+     - 55.0
+     - 69.9
+     - 61.1
+     - 4.1
    * - LO-to-IF isolation (dB)
-     - 76.4
-     - 83.6
-     - 80.9
-     - 2.4
+     - 71.4
+     - 84.2
+     - 81.4
+     - 3.3
    * - IF DC offset (mV)
-     - -4.0 and +7.9 (extremes)
+     - -7.2 and +6.9 (extremes)
      -
-     - +0.5
-     - 3.4
+     - +0.0
+     - 3.9
 
-The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.48 dB, the return loss 11.99 dB and the test-mode prediction error 0.44 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.16 dB.
+The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.48 dB, the return loss 11.99 dB and the test-mode prediction error 0.39 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.12 dB.
 
 The noise estimate rose from 7.3 to 11.1 dB (CI at 1f81d9c, before the IF common-mode filter) to 10.4 to 16.7 dB. The estimate reads the frozen circuit's output at the RF frequencies (3.98 to 4.22 GHz), where the filter's 2 pF on each IF pin attenuates the frozen gain while the followers' own noise still reaches the output, so it now counts the filter against the mixer, although in the running mixer the signal leaves at baseband. No run separated that effect from the filter's real one, and no periodic noise analysis was run.
 
@@ -433,7 +433,7 @@ Every analog block is drawn by its own script in ``layout/`` from the shared dev
      - 3,061
      - replica in the quad's 4 um fingers with dummies on two tail units; the two sense strings interleaved ABBA with a dummy at each end
 
-The areas are the core configuration's figures from the whole run at commit 097c148.
+The areas are the core configuration's figures from the whole run at commit 9da8623.
 
 .. image:: plots/core_layout.png
 
@@ -463,7 +463,7 @@ test_mux has its transistors above a channel of met4 tracks and its resistors be
 Block rows
 ~~~~~~~~~~
 
-Each drawn block has a row of its own in the core configuration, simulated from its extraction with ideal references in place of its neighbours (benches in ``benches/blocks/``). nbias comes from an ideal 100 uA into a copy of the bias block's diode. The values are from the whole run at commit 097c148.
+Each drawn block has a row of its own in the core configuration, simulated from its extraction with ideal references in place of its neighbours (benches in ``benches/blocks/``). nbias comes from an ideal 100 uA into a copy of the bias block's diode. The values are from the whole run at commit 9da8623.
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +566,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI at 097c148)
+   * - Figure (CI at 9da8623)
      - Limit
      - tt
      - ss_cold
@@ -588,7 +588,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - at most 1.98
      - 0.674
      - 0.771
-     - 0.668
+     - 0.669
      - 0.703
    * - IF pins' level below VDD with EN low (V)
      -
@@ -598,10 +598,10 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - 0.129
    * - Channel-2 gain from 1 us after EN rises, less the gain with EN high throughout (dB)
      - at most 0.5
-     - 0.006
-     - 0.007
-     - 0.006
-     - 0.006
+     - 0.026
+     - 0.026
+     - 0.026
+     - 0.026
    * - EN pull-down current with EN high (uA)
      - at most 20
      - 11.19
@@ -609,7 +609,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - 8.87
      - 14.34
 
-The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and the IF output appears within about 150 ns of the edge (plot below, drawn from the same run). The start-up fault startup_cut_on_en puts the start-up's series pfet on en in place of en_b. In the CI run at a95d2fe it drew 2.88 uA in power-down at tt and was caught by the powerdown_current row. Since bias is drawn, the fault slips the bias layout script and the schematic together. In the run at 097c148 its entry had no build step, so the copy kept the unpatched bias extraction, which did not match the patched schematic. The row then gave no value, signoff did not count the fault as caught, and that run's faults check failed. Commit eff7599 gives the entry its build step (``make extract``). On a copy of eff7599 with the patch applied, ``make extract`` and the powerdown bench at tt read 2.91 uA, so the row catches the fault.
+The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and the IF output appears within about 150 ns of the edge (plot below, drawn from the same run). The start-up fault startup_cut_on_en puts the start-up's series pfet on en in place of en_b. In the CI run at a95d2fe it drew 2.88 uA in power-down at tt and was caught by the powerdown_current row. Since bias is drawn, the fault slips the bias layout script and the schematic together. Its entry's build step (``make extract``) redraws and re-extracts the slipped bias, and in the whole run at 9da8623 the fault read 2.91 uA at tt and was caught.
 
 .. image:: plots/wakeup.png
 
@@ -621,7 +621,7 @@ In MB-OFDM Mode 1 the LO hops among the three channels every symbol, and the sub
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI at 097c148)
+   * - Figure (CI at 9da8623)
      - Limit
      - tt
      - ss_cold
@@ -629,15 +629,15 @@ In MB-OFDM Mode 1 the LO hops among the three channels every symbol, and the sub
      - ff_cold
    * - Largest IF difference from 9.47 to 40 ns after the hop, worse direction (dB of the IF tone)
      - at most -20
-     - -69.1
-     - -60.3
-     - -60.0
-     - -78.1
+     - -69.3
+     - -59.8
+     - -60.1
+     - -75.5
    * - Steady IF tone, channel 1 and channel 3 (mV)
      -
      - 8.75, 8.68
      - 9.69, 9.60
-     - 9.07, 8.98
+     - 9.07, 8.97
      - 8.37, 8.40
 
 The difference is -30 to -37 dB right at the hop and falls below -55 dB within about 2 ns at every corner, so the hop has settled well inside the guard interval. The hop from channel 3 to channel 1 gives the larger figure at every corner.
@@ -659,7 +659,7 @@ with each RF pin loaded by r_in in parallel with c_in, each LO pin by r_LO, and 
 
 The model has an EN terminal, loaded by r_en = 140 kohm to VSS. EN is compared with half the supply through a tanh of 50 mV width, and the result multiplies the mixing terms and the whole IF drive. With EN low the model has no gain and no feedthrough, and both IF pins sit at VDD less v_off, where v_off = 0.07 V is the power-down output level that the powerdown bench reads at tt. The model bench runs the model once more with EN low and prints the peak differential output (asleep_if_uv, 0 uV) and the output common mode (asleep_if_cm_v).
 
-The model bench (``python3 -m madix.model``) fits the parameters at each corner and mismatch sample from three transient runs of the whole circuit at that corner, 950 ns in all. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. Fitted values of the CI run at commit 097c148, with the IF common-mode filter in place; the intercepts, compression and headroom figures below are from the same run:
+The model bench (``python3 -m madix.model``) fits the parameters at each corner from three transient runs of the whole circuit at that corner, 950 ns in all, and at each mismatch sample from the first and third of them. The first has five small tones, the LO and a 10 mV supply tone at 8 MHz, and gives a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. The second is a single tone at 4,060 MHz stepped from -30 to -15 dBm, and a3 is fitted to its compression. The third has two equal tones at -20 dBm, and a2 is taken from its product at 20 MHz under the sample's own mismatch. A sample is judged on IIP2 alone, which does not depend on a3, so it skips the sweep, fits a3 = 0 and prints no third-order figure. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, and with the five small tones for its channel-2 gain. The fitted values below and the intercept, compression and headroom figures after them are from the CI run at commit 9da8623, with the IF common-mode filter in place.
 
 .. list-table::
    :header-rows: 1
@@ -670,47 +670,47 @@ The model bench (``python3 -m madix.model``) fits the parameters at each corner 
      - ss_hot
      - ff_cold
    * - a1
-     - 3.474
-     - 3.770
-     - 3.421
-     - 3.694
+     - 3.491
+     - 3.789
+     - 3.438
+     - 3.713
    * - a3 (1/V^2)
-     - -6.35
-     - -9.83
-     - -7.76
-     - -7.63
+     - -6.44
+     - -10.00
+     - -7.85
+     - -7.72
    * - a2 (1/V)
-     - 0.0065
-     - 0.0060
-     - 0.0068
-     - 0.0046
+     - 0.0063
+     - 0.0059
+     - 0.0067
+     - 0.0043
    * - r_in (ohm), c_in (fF)
      - 53.9, 317
-     - 57.4, 309
-     - 62.1, 302
+     - 57.4, 310
+     - 62.1, 303
      - 43.6, 367
    * - f_pole (MHz)
-     - 647
-     - 524
-     - 489
-     - 884
+     - 649
+     - 526
+     - 490
+     - 889
    * - LO-to-IF isolation, 1/k_LO (dB)
      - 83.8
      - 85.4
-     - 87.1
-     - 80.3
+     - 87.2
+     - 80.4
    * - Supply coupling k_sup (dB)
-     - -115.6
-     - -80.9
-     - -86.4
-     - -87.4
+     - -129.5
+     - -81.0
+     - -86.5
+     - -88.0
    * - Transistors' own two-tone intercept at -20 dBm (dBm)
-     - 7.66
-     - 5.59
-     - 5.37
-     - 8.83
+     - 7.67
+     - 5.60
+     - 5.39
+     - 8.84
 
-The IF common-mode filter moved the output pole from 1.3 to 2.1 GHz down to 0.49 to 0.88 GHz. In the CI run at a95d2fe the filter had also lowered the LO feedthrough by 9.5 to 11.4 dB. The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 2.19, 1.91, 1.41 and 2.99 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to, so the model errs on the safe side.
+The IF common-mode filter moved the output pole from 1.3 to 2.1 GHz down to 0.49 to 0.89 GHz. In the CI run at a95d2fe the filter had also lowered the LO feedthrough by 9.5 to 11.4 dB. The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 2.21, 1.97, 1.45 and 3.00 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to, so the model errs on the safe side.
 
 Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF output is 0.17 to 0.19 V peak differential and the gain has compressed by 0.07 to 0.12 dB. At that level the stage from the source nodes to the load nodes (the switches into their loads) compresses most at every corner, by 0.07 to 0.11 dB, against at most 0.013 dB in the followers and nothing measurable at the input. The headroom that ends first is the follower sinks' at ss_hot, where the IF output's trough is 62 mV above the sinks' vdsat at -15 dBm (against 0.30 V at tt), while the switches keep at least 0.39 V of drain-source voltage. The sweep stops there, so it stays below the output limit at every corner.
 
@@ -738,7 +738,7 @@ Test controller
      - EN and TEST and TSEL
      - the transmission gate from the IF common-mode sense to TPAD
 
-The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Only the inputs are buffered by the flow, because every cell costs the analog benches about as much simulation time as a transistor of the mixer, and the outputs drive only a few switch gates. Figures of the CI run at commit 097c148: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.409 ns at the slow corner and 0.143 ns at the fast corner.
+The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Only the inputs are buffered by the flow, because every cell costs the analog benches about as much simulation time as a transistor of the mixer, and the outputs drive only a few switch gates. Figures of the CI run at commit 9da8623: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.409 ns at the slow corner and 0.143 ns at the fast corner.
 
 Sweeps outside CI
 -----------------
@@ -828,19 +828,19 @@ Blocks
      - Main values at tt, and their source
    * - mixer_core (drawn)
      - quad of nfet_01v8 48/0.15 um with 12 fingers, 250 ohm tails (twelve 3 kohm res_high_po units), 281 ohm loads, 8.2 pF RF coupling (four MIM squares a side), 1 pF LO coupling and 15 kohm gate-bias resistors
-     - 1.46 mA a side with the LO off, 1.91 mA running (gain bench, CI at 097c148)
+     - 1.46 mA a side with the LO off, 1.91 mA running (gain bench, CI at 9da8623)
    * - lo_pair (drawn)
      - CML pair 40/0.15 um with 150 ohm res_high_po loads
      - tail current from lo_buffer
    * - lo_buffer (drawn)
      - input coupling and gate bias of the pair, the 92-finger tail set by v(nbias) across a 14 kohm res_high_po through a small amplifier loop, hold by a transmission gate and a pull-down on the tail gate, power-down switches that hold the tail gate at VSS and the amplifier output and the pair's gate bias at VDD and open the gate-bias replica
-     - 5.55 mA into the extracted lo_pair at channel 2 (lo_drive bench at tt, CI at 097c148)
+     - 5.55 mA into the extracted lo_pair at channel 2 (lo_drive bench at tt, CI at 9da8623)
    * - if_buffer (drawn)
      - nfet_01v8_lvt source followers 200/0.15 um on nfet sinks of 20 nbias units, common-mode filter of 0.5 pF MIM on each core IF node and 2 pF on each output
-     - 2 mA a side by design (20 units of the 100 uA nbias reference); -1.51 dB at 264 MHz (follower bench at tt, CI at 097c148)
+     - 2 mA a side by design (20 units of the 100 uA nbias reference); -1.51 dB at 264 MHz (follower bench at tt, CI at 9da8623)
    * - bias (drawn)
      - cascoded constant-gm reference with res_high_po R_B and start-up, gate-bias replica of one twelfth of a half fed with 120 uA, nbias reference of 100 uA, MIM decoupling, power-down switches that hold the pfet mirror gate at VDD and the core, nbias and vgb at VSS, cut the start-up pull-up and hold its output low
-     - 0.38 mA, 118.9 uA into the gate-bias replica (bias_currents bench at tt, CI at 097c148)
+     - 0.38 mA, 118.9 uA into the gate-bias replica (bias_currents bench at tt, CI at 9da8623)
    * - test_mux (drawn)
      - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on EN (about 140 kohm), TEST and TSEL
      - no current in normal mode

@@ -127,12 +127,16 @@ In the whole run at 097c148 the faults check missed startup_cut_on_en. Its patch
 
 CI time with every block drawn
 ------------------------------
-The whole ``.ci/run`` at 097c148 took 7,597 s (127 minutes), against 4,477 s at a95d2fe and the issue's aim of 45 minutes. The spec check alone took 6,368 s. Every run kept to one ngspice thread, and the machine's load average stayed near 8. A gain run at tt that took 110 s of analysis time on a lightly loaded host took 220 to 303 s in CI, and one ripple sample took about 955 s, so the eight cores give far less than eight times one core's throughput. A gain run at tt took 110 s of analysis time with lo_buffer still a schematic and 150 s with every block extracted, the second with more of the host busy, so the extraction's own share was not separated. Two changes of solver were tried on the gain deck at tt under CI's load: KLU gave identical printed figures in 336 s against 351 s, and device bypass took 323 s but moved the running tail current by 0.7 %, so neither was adopted. The bench contents were left as they are, since the locked rows set their sample counts and windows.
+The whole ``.ci/run`` at 097c148 took 7,597 s (127 minutes), against 4,477 s at a95d2fe and the aim of 45 minutes. The spec check alone took 6,368 s. Every run kept to one ngspice thread, and the machine's load average stayed near 8. A gain run at tt that took 110 s of analysis time on a lightly loaded host took 220 to 303 s in CI, and one ripple sample took about 955 s, so the eight cores give far less than eight times one core's throughput. A gain run at tt took 110 s of analysis time with lo_buffer still a schematic and 150 s with every block extracted, the second with more of the host busy, so the extraction's own share was not separated. Two changes of solver were tried on the gain deck at tt under CI's load: KLU gave identical printed figures in 336 s against 351 s, and device bypass took 323 s but moved the running tail current by 0.7 %, so neither was adopted. The bench contents were left as they are, since the locked rows set their sample counts and windows.
 
 CI time-out at the landing
 --------------------------
-The landing's CI of 939574f did not finish within the 7,200 s that CI allows, and the two whole runs here had taken 7,597 s (097c148) and 8,429 s (eff7599). The benches had grown with every block drawn, and three things took most of the time: every lo bench ran at a 5 ps maximum step, 20 of the 76 drawn transistors were dummies with all four terminals on one rail that ngspice still evaluated at every iteration, and the model bench ran its 400 ns compression sweep at each of its 16 mismatch samples, where only the iip2 row is judged. The fixes: the lo benches other than gain run at 10 ps (section Time step), the finger merge leaves out the shorted dummies, the 100 us start-up ramp runs at a 10 ns maximum step, and a sample of the model bench skips the sweep and fits no cubic term. With the dummies left out the gain deck at tt read 6.15664 dB, the same as the whole run at eff7599. No row, sample count, window or stimulus was changed.
+The landing's CI of 939574f did not finish within the 7,200 s that CI allows, and the two whole runs here had taken 7,597 s (097c148) and 8,429 s (eff7599). Three things took most of the time. Every LO bench ran at a 5 ps maximum step. 20 of the 76 drawn transistors were dummies with all four terminals on one rail, which ngspice still evaluated at every iteration. The model bench also ran its 400 ns compression sweep at each of its 16 mismatch samples, where only the iip2 row is judged. The LO benches other than gain now run at 10 ps (see Time step), the finger merge leaves out the shorted dummies, the 100 us start-up ramp runs at a 10 ns maximum step, and a sample of the model bench skips the sweep and fits no cubic term. With the dummies left out, the gain deck at tt read 6.15664 dB, the same as in the whole run at eff7599. No row, sample count, window or stimulus was changed, but the fixed-seed samples are new draws (see Time step). The whole ``.ci/run`` at 9da8623 then took 3,556 s (59 minutes), its madix spec check 2,653 s against 7,094 s at eff7599 and its faults check 486 s against 878 s.
 
 Time step
 ---------
-The gain deck at tt, run by ``signoff sim`` with the maximum step edited in a scratch copy, read 6.1566 dB at 5 ps, 6.2031 dB at 10 ps and 6.3429 dB at 20 ps, in 159.8, 82.7 and 49.5 s of analysis time. The differences go as the square of the step, as the trapezoidal rule's do, so the zero-step figure is about 6.141 dB: 5 ps reads 0.016 dB high and 10 ps 0.062 dB high. The gain row, the specification's headline, keeps 5 ps; every other lo bench and the model bench's transistor runs take 10 ps, 25 points a period of the channel-2 lo, and the model's own deck keeps 5 ps. Single runs at tt on the new step (``signoff sim`` at 17:00 on the working tree) against the whole run at eff7599: function 6.1754 against 6.1392 dB, startup 6.1925 against 6.1540 dB, hop_settling -69.26 against -69.12 dB, wakeup 0.0255 against 0.0063 dB, iip3 5.4686 against 5.4747 dBm, model_agreement 0.0156 against 0.0204 dB. Two readings sit near the step's numerical floor and move more: iip2 at samples 1 and 2 read 58.49 and 61.74 dBm against 59.61 and 62.47, and supply_rejection at samples 1 and 2 read 73.88 and 65.15 dB against 81.50 and 63.51, so a sample whose ripple coupling is small reads only a bound from below. The 100 us start-up ramp at a 10 ns maximum step ended within 23 uV of its 1 ns run on every one of its 654 node voltages, in 16.1 s of analysis time against 236 s.
+The gain deck at tt, run by ``signoff sim`` with the maximum step edited in a scratch copy, read 6.1566 dB at 5 ps, 6.2031 dB at 10 ps and 6.3429 dB at 20 ps, in 159.8, 82.7 and 49.5 s of analysis time. The differences go as the square of the step, as the trapezoidal rule's do, so the zero-step figure is about 6.141 dB. A 5 ps step therefore reads 0.016 dB high and 10 ps reads 0.062 dB high. The gain row keeps 5 ps. Every other LO bench and the model bench's transistor runs take 10 ps, which is 25 points a period of the channel-2 LO, and the model's own deck keeps 5 ps.
+
+Single runs at tt on the new step (``signoff sim`` on the working tree of 9da8623) are compared here with the whole run at eff7599. Function read 6.1754 against 6.1392 dB, startup 6.1925 against 6.1540 dB, hop_settling -69.26 against -69.12 dB, wakeup 0.0255 against 0.0063 dB, iip3 5.4686 against 5.4747 dBm and model_agreement 0.0156 against 0.0204 dB.
+
+The mismatch samples moved far more (iip2 at sample 1 read 58.49 against 59.61 dBm, supply_rejection at sample 1 73.88 against 81.50 dB), and the step is not the cause. The isolation bench at 5 ps on the new netlists read lo_if_isolation 71.36, 82.51 and 80.94 dB at samples 1 to 3, against 71.41, 82.56 and 80.99 dB at 10 ps in the whole run at 9da8623, and an IF offset of -1.812 mV against -1.811 mV at sample 1. The kit draws each device's mismatch in netlist order, so leaving out the 20 dummies gave every fixed-seed sample a new draw. Sample figures of runs before 9da8623 belong to other draws and are not compared with later ones. The 100 us start-up ramp at a 10 ns maximum step ended within 23 uV of its 1 ns run on every one of its 654 node voltages, in 16.1 s of analysis time against 236 s.

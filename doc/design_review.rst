@@ -192,7 +192,7 @@ The signed-off design was reviewed again from the landed waveforms of its gain b
 Fifth review
 ------------
 
-The plan for drawing every analog block had two faults, found by reading it before the blocks were drawn (B2 and B3 of the review of the plan beyond the specification). Figures marked CI come from the whole run of ``.ci/run`` in a fresh clone of commit 097c148, with every analog block extracted.
+The plan for drawing every analog block had two faults, found by reading it before the blocks were drawn (B2 and B3 of the review of the plan beyond the specification). Figures marked CI come from the whole run of ``.ci/run`` in a fresh clone of commit 9da8623, with every analog block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -207,9 +207,9 @@ The plan for drawing every analog block had two faults, found by reading it befo
      - serious
      - swapped_hold_gate patches cells/lo_buffer.spice and sink_reference_size patches cells/if_buffer.spice. Once those cells have layout keys the schematic is never simulated, so neither fault is caught and the faults check fails. startup_cut_on_en patches cells/bias.spice in the same way.
      - Each fault is a slip in the cell's layout script (``HOLD_GATES`` in layout/lo_buffer.py, ``SINK_FINGERS`` in layout/if_buffer.py, the start-up pfet's gate bar in layout/bias.py) carried into the schematic, because ``signoff extract`` writes no netlist for a layout that fails its match. Each entry's build step (``make extract``) redraws, re-extracts and merges the fingers.
-     - faults check (CI): swapped_hold_gate caught by gain (-15.40 dB at ss_hot), sink_reference_size by iip3 (-12.98 dBm at ss_cold). startup_cut_on_en was missed in that run because its entry had no build step, and eff7599 adds it. On a copy of eff7599 with the patch applied, ``make extract`` and the powerdown bench at tt read powerdown_current 2.91 uA (limit 1 uA).
+     - faults check (CI): swapped_hold_gate caught by gain (-15.40 dB at ss_hot), sink_reference_size by iip3 (-13.03 dBm at ss_cold) and startup_cut_on_en by powerdown_current (2.91 uA at tt, limit 1 uA). The last had no build step in the first whole run with the blocks drawn (097c148) and was missed there (the design notes, Build step of a moved fault).
    * - B3
      - serious
      - Magic names unlabelled nets like a_123_n456#. The stability bench opens loops at ota_out, ref, pgate, ngate, kick, drain1 and drain2, so it finds no loop in a drawn bias or lo_buffer, and the start-up bench drops '#' nodes, so an unlabelled net would start the gain window at 0 V.
      - Every internal net of the four new blocks carries a label (the pull-down joints of test_mux take their input's name, like test_1). tests/test_stability.py runs the probe insertion on the merged extractions of bias and lo_buffer and refuses a net named after a device terminal in any of the six. The start-up bench fails on an unnamed net of a listed cell and carries the kit cells' own inner nodes, which it used to drop.
-     - measurement tests (CI, 340 passed), stability bench (CI): lowest margin 64.0 degrees (ff_cold), every loop found in the extraction. start-up bench (CI): 5.57 dB at ss_hot, with 20 inner nodes of the test controller's kit cells carried into the window at tt.
+     - measurement tests (CI, 351 passed), stability bench (CI): lowest margin 64.0 degrees (ff_cold), every loop found in the extraction. start-up bench (CI): 5.61 dB at ss_hot, with 20 inner nodes of the test controller's kit cells carried into the window at tt.
