@@ -404,11 +404,11 @@ def mismatch_sample(header):
 
 def transistor_runs(folder, header, netlist, sweep):
     """The small-signal and two-tone runs, with the compression sweep between them where sweep is set."""
-    stops = {"small_stop": f"{plan.SETTLE_S + plan.WINDOW_S:g}", "two_tone_stop": f"{two_tone_window()[1]:g}"}
     compression = COMPRESSION_RUN.format(compression_stop=f"{compression_windows()[-1][1]:g}", saved=SAVED) if sweep else ""
     text = TRANSISTOR_DECK.format(
         header=header, netlist=netlist, root=ROOT, lo_hz=LO_HZ, lo_v=LO_AMPLITUDE_V, supply_v=SUPPLY_TONE_V,
-        supply_hz=SUPPLY_TONE_HZ, sources=rf_sources(), saved=SAVED, compression=compression, **stops)
+        supply_hz=SUPPLY_TONE_HZ, sources=rf_sources(), saved=SAVED, compression=compression,
+        small_stop=f"{plan.SETTLE_S + plan.WINDOW_S:g}", two_tone_stop=f"{two_tone_window()[1]:g}")
     log = simulate(folder, "transistors", text)
     found = [line for line in log.read_text(errors="replace").splitlines() if line.strip().startswith("sink_vdsat_v")]
     try:
@@ -465,7 +465,7 @@ def main():
     asleep = asleep_output(read(folder / "model_asleep.raw"))
 
     # figures of the model; without the cubic term a sample prints no third-order figure
-    if not sample:
+    if cubic is not None:
         emit("iip3_dbm", intercepts["iip3_dbm"])
     emit("iip2_dbm", intercepts["iip2_dbm"])
     emit("cg_model_db", model_gain)

@@ -15,10 +15,9 @@ from madix.post import gain_window
 from madix.rawfile import read
 
 ROOT = Path(__file__).resolve().parent.parent
-RAMPS_S = {"1us": 1e-6, "100us": 100e-6}
-# maximum step of each ramp: at tt the 100 us ramp ends within 23 uV of its 1 ns run on every node, in a
+# each ramp and its maximum step: at tt the 100 us ramp ends within 23 uV of its 1 ns run on every node, in a
 # fifteenth of the time (design notes, Time step)
-RAMP_STEPS_S = {"1us": 1e-9, "100us": 10e-9}
+RAMPS_S = {"1us": (1e-6, 1e-9), "100us": (100e-6, 10e-9)}
 CELL_NET = re.compile(r"^xdut\.(x\w+)\.([^.]+)$")
 UNNAMED = re.compile(r"#|^net_|^a_\d+_n?\d+")
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|no convergence")
@@ -53,10 +52,9 @@ def unnamed(node):
                                "can't start from its ramp value")
 
 
-def ramp(folder, common, label, seconds):
+def ramp(folder, common, label, seconds, step):
     """Ramp with lo and rf off, keeping only its last nanosecond."""
     end = seconds + plan.STARTUP_QUIET_S
-    step = RAMP_STEPS_S[label]
     text = (f"* supply ramp of {label}\n{common}.param alo=0 arf=0\n"
             f"vdd vdd 0 pwl(0 0 {seconds:g} {{vdd}})\n"
             f".control\nset num_threads=1\nset filetype=binary\ntran 1n {end:g} {end - 1e-9:g} {step:g}\nwrite ramp_{label}.raw all\nrusage time\n.endc\n.end\n")
@@ -97,8 +95,8 @@ def main():
     folder, header, netlist = signoff_paths()
     common = COMMON.format(header=header, netlist=netlist, root=ROOT, flo=plan.LO_HZ[2])
     gains, seconds = {}, 0.0
-    for label, ramp_s in RAMPS_S.items():
-        state, log = ramp(folder, common, label, ramp_s)
+    for label, (ramp_s, step_s) in RAMPS_S.items():
+        state, log = ramp(folder, common, label, ramp_s, step_s)
         seconds += cpu_seconds(log)
         gains[label], log = window(folder, common, label, state)
         seconds += cpu_seconds(log)
