@@ -18,8 +18,8 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.gate_p) v(xdut.gate_n)
 foreach ch 1 2 3
   alterparam chan=$ch
   reset
-  * 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
-  tran 10p 290n 0 10p
+  * 20 ps maximum step, which reads the gain within 0.012 dB of 10 ps (design notes, Time step)
+  tran 20p 290n 0 20p
   write channels_ch{$ch}.raw v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.gate_p) v(xdut.gate_n)
 end
 rusage time

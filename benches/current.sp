@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save i(vdd)
-* 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
+* 10 ps maximum step, 25 points a channel-2 lo period
 tran 10p 100n 0 10p
 meas tran idd avg i(vdd) from=50n to=100n
 let idd_ma = -1e3*idd

@@ -37,7 +37,8 @@ set held = "$&it_held_ma"
 alterparam testlevel=0
 reset
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.sa) i(vsense)
-* 5 ps maximum step for the gain row, where the other lo benches take 10 ps (design notes, Time step)
+* 5 ps maximum step: at 10 ps the gain moves by 0.001 dB, but the if pins' common mode at 2 flo reads 3 % low
+* (design notes, Time step)
 tran 5p 290n 0 5p
 meas tran it_run avg i(vsense) from=40n to=290n
 let it_run_ma = 12e3*it_run

@@ -31,7 +31,7 @@ save v(ifp) v(ifn)
 alterparam chan_from=1
 alterparam chan_to=3
 reset
-* 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
+* 10 ps maximum step: at 20 ps the step's own error reads the settling 19 dB worse (design notes, Time step)
 tran 10p 140n 0 10p
 write hop_1to3.raw v(ifp) v(ifn)
 rusage time

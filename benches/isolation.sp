@@ -18,7 +18,7 @@ rrfn srfn rfn 50
 set num_threads=1
 set filetype=binary
 save v(lop) v(lon) v(srfp) v(srfn) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.gate_p) v(xdut.gate_n)
-* 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
+* 10 ps maximum step: at 20 ps rf_if_isolation moved by 0.34 dB (design notes, Time step)
 tran 10p 80n 0 10p
 write isolation.raw v(lop) v(lon) v(srfp) v(srfn) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.gate_p) v(xdut.gate_n)
 rusage time

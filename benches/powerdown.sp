@@ -17,7 +17,7 @@ rrfn rfn 0 50
 set num_threads=1
 set filetype=binary
 save i(vdd) v(vdd) v(ifp) v(ifn) v(xdut.lo_gate_p) v(xdut.lo_gate_n) v(xdut.cml_p) v(xdut.cml_n) v(xdut.lo_tail)
-* 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
+* 10 ps maximum step, 25 points a channel-2 lo period
 tran 10p 80n 0 10p
 write powerdown.raw i(vdd) v(vdd) v(ifp) v(ifn) v(xdut.lo_gate_p) v(xdut.lo_gate_n) v(xdut.cml_p) v(xdut.cml_n) v(xdut.lo_tail)
 rusage time

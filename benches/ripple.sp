@@ -19,8 +19,8 @@ rrfn srfn rfn 50
 set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn)
-* 20 ps maximum step: the ripple is quasi-static to the lo, and the figure is a ratio of two gains that the step
-* moves alike (design notes, Simulation time)
+* 20 ps maximum step: the 1 mhz leak is read exactly, and 25 ps moved a sample's figure by 4.8 db
+* (design notes, Simulation time)
 tran 20p 1100n 0 20p
 write ripple.raw v(ifp) v(ifn) v(rfp) v(rfn)
 rusage time

@@ -13,7 +13,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 set num_threads=1
 set filetype=binary
 save v(ifp) v(ifn) v(rfp) v(rfn)
-* 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
+* 10 ps maximum step, 25 points a channel-2 lo period
 tran 10p 1.4u 0 10p
 write startup_1us.raw v(ifp) v(ifn) v(rfp) v(rfn)
 rusage time

@@ -33,8 +33,8 @@ alterparam tpadforce=0
 alterparam tpadseries=1e9
 reset
 save v(ifp) v(ifn) v(rfp) v(rfn)
-* 10 ps maximum step, 25 points a channel-2 lo period, which reads the gain 0.05 dB above a 5 ps run (design notes, Time step)
-tran 10p 290n 0 10p
+* 15 ps maximum step: at 20 ps the gain at ff_cold moved the prediction error by 0.025 dB (design notes, Time step)
+tran 15p 290n 0 15p
 write testmode.raw v(ifp) v(ifn) v(rfp) v(rfn)
 rusage time
 .endc

@@ -7,7 +7,7 @@ from madix.errors import MeasurementError
 from madix.figures import db20, finite, worst
 from madix.measure import analysis_times, differential
 from madix.rawfile import read
-from madix.spectrum import phasor
+from madix.spectrum import phasor, resample
 
 HOP_S = 100e-9
 HOPS = ((1, 3), (3, 1))
@@ -43,8 +43,8 @@ def resampled(time, values, start, stop, step=STEP_S):
         raise MeasurementError(
             f"window [{start:g}, {stop:g}] is outside the run [{time[0]:g}, {time[-1]:g}]")
     points = int(round((stop - start) / step)) + 1
-    grid = numpy.linspace(start, stop, points)
-    return grid, numpy.interp(grid, time, values)
+    grid = numpy.clip(numpy.linspace(start, stop, points), time[0], time[-1])
+    return grid, resample(time, values, grid)
 
 
 def if_amplitude(time, values, hop_s=HOP_S, settle_s=HOP_S):

@@ -46,8 +46,7 @@ MODEL_TWO_TONE_DBM = -30.0
 # iip2 by up to 2 dB at samples whose second-order product is under a microvolt (design notes, Simulation time)
 MODEL_TWO_TONE_WINDOW = (100e-9, 200e-9)
 
-# a mismatch sample's second-order product moved by up to 2.3 dB at 20 ps, so every part runs at 10 ps (design notes,
-# Simulation time)
+# at 20 ps the second-order product moved iip2 by 1.9 dB at tt, so every part runs at 10 ps (design notes, Time step)
 STEP = "10p"
 
 # smoothness of the lo switching function: 0.115 V gives the 0.10 dB that the transistors' channel-2 gain rises

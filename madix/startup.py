@@ -1,5 +1,5 @@
 """Start-up bench: the supply ramps with lo and rf off (at a 1 ns maximum step for the 1 us ramp and 10 ns for
-the 100 us one), and the channel-2 gain window then runs at 10 ps from the state that the ramp left, taken over as
+the 100 us one), and the channel-2 gain window then runs at 20 ps from the state that the ramp left, taken over as
 an initial condition on every node."""
 
 import os
@@ -82,11 +82,11 @@ def initial_conditions(state):
 
 
 def window(folder, common, label, state):
-    """The gain window at 10 ps, started from the ramp's final state with the supply held at its end value."""
+    """The gain window at 20 ps, started from the ramp's final state with the supply held at its end value."""
     conditions = initial_conditions(state)
     stop = plan.SETTLE_S + plan.WINDOW_S
     text = (f"* gain window after the ramp of {label}\n{common}.param alo=0.447 arf=4m\nvdd vdd 0 {{vdd}}\n{conditions}\n"
-            f".control\nset num_threads=1\nset filetype=binary\nsave v(ifp) v(ifn) v(rfp) v(rfn)\ntran 10p {stop:g} 0 10p uic\n"
+            f".control\nset num_threads=1\nset filetype=binary\nsave v(ifp) v(ifn) v(rfp) v(rfn)\ntran 20p {stop:g} 0 20p uic\n"
             f"write window_{label}.raw v(ifp) v(ifn) v(rfp) v(rfn)\nrusage time\n.endc\n.end\n")
     log = simulate(folder, f"window_{label}", text)
     return gain_window(folder / f"window_{label}.raw", plan.LO_HZ[2]), log

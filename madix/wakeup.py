@@ -41,19 +41,17 @@ def coarse_deck(includes, name, enable, stop):
 
 
 def fine_deck(includes, name, state, start, stop, window):
-    """The run through the window at 10 ps from the coarse run's last state. The lo and rf sources are delayed by
+    """The run through the window at 20 ps from the coarse run's last state. The lo and rf sources are delayed by
     minus start, so they carry on with the phase that they had there.
 
-    en stays high, but its flat corners are placed 2 and 1 ns ahead of the window. ngspice restarts its step at a
-    breakpoint (1, 2, 4 and 8 ps, then 10 ps), so the window's points fall 5 ps off its 10 ps grid, as they did
-    after the en edge of a single run. The gain's resampling reads up to 0.08 dB apart with the points elsewhere
-    (design notes, Wake-up bench at a coarse step)."""
+    en stays high, but its flat corners are placed 2 and 1 ns ahead of the window, where a single run had its en
+    edge, so that both runs restart their step at the same breakpoints."""
     corner = window - start - 2 * EDGE_S
     saved = " ".join(VECTORS)
-    return (f"* {name} run at 10 ps from {start:g} s\n{includes}{SOURCES.format(flo=plan.LO_HZ[2], delay=-start)}"
+    return (f"* {name} run at 20 ps from {start:g} s\n{includes}{SOURCES.format(flo=plan.LO_HZ[2], delay=-start)}"
             f".param enlevel=1 tenable={corner:.12g}\nvdd vdd 0 {{vdd}}\n{initial_conditions(state)}\n"
             f".control\nset num_threads=1\nset filetype=binary\nsave {saved}\n"
-            f"tran 10p {stop - start:.12g} 0 10p uic\nwrite {name}_fine.raw {saved}\nrusage time\n.endc\n.end\n")
+            f"tran 20p {stop - start:.12g} 0 20p uic\nwrite {name}_fine.raw {saved}\nrusage time\n.endc\n.end\n")
 
 
 def join(head, tail, start):

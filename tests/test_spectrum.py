@@ -84,3 +84,61 @@ def test_too_few_points():
     time = ngspice_time()
     with pytest.raises(MeasurementError, match="cannot resolve"):
         spectrum.phasor(time, tone(time, 0.3, 0), FREQUENCY, START, STOP, points=20)
+
+
+def uniform_time(step, offset, stop=65e-9):
+    time = numpy.arange(offset * step, stop + step / 2, step)
+    return numpy.concatenate(([0.0], time[time > 0]))
+
+
+@pytest.mark.parametrize("step", [10e-12, 20e-12])
+@pytest.mark.parametrize("offset", [0.0, 0.25, 0.5])
+def test_rf_tone_off_the_grid(step, offset):
+    # a 4.06 GHz tone on points half a step off the grid read 0.07 dB low at 10 ps with linear resampling
+    frequency = 4.06e9
+    time = uniform_time(step, offset)
+    measured = spectrum.phasor(time, tone(time, 4e-3, 30, frequency), frequency, 10e-9, 60e-9)
+    assert abs(20 * math.log10(abs(measured) / 4e-3)) < 0.01
+    assert abs(math.degrees(cmath.phase(measured)) - 30) < 0.1
+
+
+def test_rf_tone_with_breakpoints_and_solver_noise():
+    # steps of a thousandth of the usual one, and values good only to a microvolt, as around a breakpoint
+    frequency = 4.06e9
+    time = ngspice_time(stop=60e-9, step=10e-12, seed=3)
+    rng = numpy.random.default_rng(5)
+    values = tone(time, 4e-3, 0, frequency) + rng.uniform(-1e-6, 1e-6, size=time.size)
+    measured = spectrum.phasor(time, values, frequency, 10e-9, 60e-9)
+    assert abs(20 * math.log10(abs(measured) / 4e-3)) < 0.01
+
+
+def test_resample_is_exact_for_a_cubic():
+    time = ngspice_time()
+    values = 2.0 - 3.0e9 * time + 4.0e17 * time ** 2 - 5.0e25 * time ** 3
+    grid = numpy.linspace(START, STOP, 333)
+    expected = 2.0 - 3.0e9 * grid + 4.0e17 * grid ** 2 - 5.0e25 * grid ** 3
+    assert numpy.max(numpy.abs(spectrum.resample(time, values, grid) - expected)) < 1e-9
+
+
+def test_resample_refuses_a_grid_outside_the_waveform():
+    time = ngspice_time()
+    with pytest.raises(MeasurementError, match="outside"):
+        spectrum.resample(time, tone(time, 0.3, 0), numpy.array([1e-9, 13e-9]))
+
+
+def test_resample_refuses_garbled_values():
+    time = ngspice_time()
+    values = tone(time, 0.3, 0)
+    values[100] = numpy.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        spectrum.resample(time, values, numpy.array([1e-9, 2e-9]))
+
+
+def test_resample_keeps_close_points_from_magnifying_solver_noise():
+    # a cubic through two points a thousandth of a step apart takes their difference as a slope
+    time = ngspice_time(step=10e-12)
+    rng = numpy.random.default_rng(11)
+    values = tone(time, 9e-3, 0, 136e6) + rng.uniform(-1e-6, 1e-6, size=time.size)
+    grid = numpy.linspace(START, STOP, 4001)
+    error = spectrum.resample(time, values, grid) - tone(grid, 9e-3, 0, 136e6)
+    assert numpy.max(numpy.abs(error)) < 1e-5

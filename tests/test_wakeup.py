@@ -93,7 +93,7 @@ def test_fine_deck_carries_the_state_and_the_source_phase():
     text = wakeup.fine_deck("* includes\n", "wakeup", {"ifp": 0.6, "xdut.vgb": 0.71}, 1.047e-6, 1.3e-6, 1.05e-6)
     assert ".ic v(ifp)=0.6\n.ic v(xdut.vgb)=0.71\n" in text
     assert "tdlo=-1.047e-06 tdrf=-1.047e-06" in text
-    assert "tran 10p 2.53e-07 0 10p uic\n" in text
+    assert "tran 20p 2.53e-07 0 20p uic\n" in text
     # en's corners 2 ns and 1 ns ahead of the window
     assert ".param enlevel=1 tenable=1e-09\n" in text
     assert "set num_threads=1\n" in text and "rusage time\n" in text
