@@ -47,7 +47,7 @@ Supply 1.62 to 1.98 V, junction temperature -40 to 85 C. The corners simulated a
 Characteristics
 ---------------
 
-Every value in this section comes from the whole ``.ci/run`` in a fresh clone of commit 2b7473c (``signoff run`` on signoff/core.toml and signoff/madix.toml), which ended SIGNOFF PASS in both configurations. Every analog block is simulated from its extraction (capacitance only, fingers merged, shorted dummies left out), estimated wire loads remain only on the routes between blocks, and the test controller is its routed netlist. signoff's notes list only test_ctrl as simulated from its SPICE netlist, with no layout extracted. Every row comes from the extracted circuit except those marked as from the model. Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz, read over 250 ns from 40 ns after the LO starts. The gain bench runs at a 5 ps maximum step and the other LO benches at 10 ps through their windows, which reads the gain about 0.05 dB higher, so the two gain rows differ by that much at channel 2. The ripple bench runs at 20 ps, because its figure is a ratio of two gains that the step moves alike. The model's IIP3 and IIP2 are the exception: commit f0281b1 gave the model alone back its 100 ns two-tone window, so they come from ``signoff sim`` of the model bench at f0281b1 at every corner and all 16 samples, where the 2b7473c run read the model over 50 ns (the design notes, Simulation time).
+Every value in this section comes from the whole ``.ci/run`` in a fresh clone of commit 39a9995 (``signoff run`` on signoff/core.toml and signoff/madix.toml), which ended SIGNOFF PASS in both configurations. Every analog block is simulated from its extraction (capacitance only, fingers merged, shorted dummies left out), estimated wire loads remain only on the routes between blocks, and the test controller is its routed netlist. signoff's notes list only test_ctrl as simulated from its SPICE netlist, with no layout extracted. Every row comes from the extracted circuit except those marked as from the model. Conversion gain is the differential IF voltage over the differential voltage at the RF pins, with the lowest value over IF tones at 20, 64, 136, 212 and 264 MHz, read over 250 ns from 40 ns after the LO starts. The spectrum is taken from a four-point cubic through the simulator's own points, which reads the gain within 0.01 dB at maximum steps of 5, 10 and 20 ps. The gain deck at tt reads 6.1412, 6.1423 and 6.1496 dB at those steps in ``signoff sim`` of the deck and of copies with the step edited (the design notes, Linear resampling of the spectrum). The gain bench runs at 5 ps and the match bench at 3 ps. The hop, isolation, power-down and current benches and the model bench's transistor runs take 10 ps, the test-mode bench 15 ps, and the channels and ripple benches and the start-up and wake-up windows 20 ps. The benches at 20 ps read the channel-2 gain 0.01 to 0.03 dB above the gain bench, the most at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -61,24 +61,24 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - Bench
    * - Conversion gain, channel 2 (dB)
      - at least 0
-     - 6.16
-     - 6.55
-     - 5.58
-     - 6.99
+     - 6.14
+     - 6.54
+     - 5.56
+     - 6.98
      - gain
    * - Conversion gain, channels 1 to 3 (dB)
      - at least 0
-     - 6.18
-     - 6.59
-     - 5.59
-     - 6.96
+     - 6.13
+     - 6.55
+     - 5.55
+     - 6.93
      - channels
    * - Differential return loss, 3.1 to 4.9 GHz (dB)
      - at least 10
      - 12.38
      - 12.32
      - 11.88
-     - 11.41
+     - 11.40
      - match
    * - Return loss of the drawn core alone (dB)
      - at least 10
@@ -92,7 +92,7 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - 6.15
      - 6.51
      - 5.57
-     - 6.99
+     - 7.00
      - startup
    * - Lowest phase margin of the feedback loops (degrees)
      - at least 45
@@ -103,31 +103,31 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - stability
    * - Test-mode prediction error (dB)
      - at most 1.5
-     - 0.09
-     - 0.17
-     - 0.14
-     - 0.24
+     - 0.03
+     - 0.22
+     - 0.20
+     - 0.18
      - testmode
-   * - IIP3, tones at 4,060 and 4,080 MHz, LO at 3,960 MHz, per-tone available power (dBm), model (signoff sim at f0281b1)
+   * - IIP3, tones at 4,060 and 4,080 MHz, LO at 3,960 MHz, per-tone available power (dBm), model
      - at least -10
-     - 5.48
-     - 3.64
-     - 3.92
-     - 5.84
+     - 5.53
+     - 3.71
+     - 3.97
+     - 5.87
      - model
    * - Model less transistors, channel-2 conversion gain (dB), model
      - at most 1
-     - 0.017
-     - 0.022
-     - 0.023
-     - 0.013
+     - 0.004
+     - 0.008
+     - 0.010
+     - 0.001
      - model
-   * - IIP2 without mismatch (dBm), model (signoff sim at f0281b1)
+   * - IIP2 without mismatch (dBm), model
      - (judged under mismatch)
-     - 57.6
+     - 58.0
      - 58.8
-     - 56.4
-     - 61.8
+     - 56.6
+     - 63.1
      - model
    * - DSB noise figure, estimate from .noise with the switches frozen (dB)
      - at most 20 (stretch)
@@ -138,24 +138,24 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - noise
    * - IF pins' common mode at 2 fLO, and at fLO (mV)
      - at most 15
-     - 4.7, 1.5
+     - 4.8, 1.5
      - 3.4, 1.4
      - 2.8, 1.0
-     - 8.4, 2.0
+     - 8.5, 2.0
      - gain
    * - IF difference after a hop between channels 1 and 3, worse direction (dB of the IF tone)
      - at most -20
-     - -69.3
+     - -68.5
      - -59.8
      - -60.1
-     - -75.5
+     - -75.3
      - hop
    * - Gain 1 us after EN rises, less the gain with EN high throughout (dB)
      - at most 0.5
-     - 0.00032
-     - 0.00081
-     - 0.00004
-     - 0.00013
+     - 0.00023
+     - 0.00062
+     - 0.00011
+     - 0.00116
      - wakeup
    * - Supply current with EN low and the LO running (uA)
      - at most 1 at tt
@@ -180,10 +180,10 @@ Every value in this section comes from the whole ``.ci/run`` in a fresh clone of
      - wakeup
    * - LO amplitude at the quad gates, channels 1 to 3 (V peak)
      - 0.28 to 0.42 (budget)
-     - 0.333 to 0.363
-     - 0.342 to 0.377
-     - 0.310 to 0.345
-     - 0.355 to 0.379
+     - 0.334 to 0.364
+     - 0.343 to 0.378
+     - 0.310 to 0.346
+     - 0.356 to 0.380
      - channels
    * - Running tail current a side (mA)
      -
@@ -241,26 +241,26 @@ At the typical corner only:
      - isolation
    * - Rejection of a 10 mV, 1 MHz supply ripple, worst of 16 mismatch samples (dB)
      - at least 30
-     - 62.1
+     - 61.9
      - ripple
    * - Test-mode prediction error, worst of 16 mismatch samples (dB)
      - at most 1.5
-     - 0.35
+     - 0.41
      - testmode
-   * - IIP2, worst of 16 mismatch samples (dBm), model (signoff sim at f0281b1)
+   * - IIP2, worst of 16 mismatch samples (dBm), model
      - at least 30 (stretch)
-     - 50.5
+     - 50.4
      - model
    * - Supply current with EN low, fast transistors and low resistors at 85 C and 1.98 V (uA)
      - at most 10
-     - 0.699
+     - 0.698
      - powerdown
    * - LO voltage at the pins (V peak differential)
      -
-     - 0.876
+     - 0.881
      - isolation
 
-The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF isolation is the differential LO phasor across the RF pins taken as power into the 100 ohm termination. The RF pins also carry 34.7 to 40.1 mV of common mode at 2 fLO, because the source nodes follow the higher gate, and that common mode is not counted as leakage. The IF offset is the differential DC at the IF pins with the LO running. It has no limit, and the baseband must take it. The four worst LO-to-RF samples are among the five with the largest IF offset, because the switches' threshold mismatch sets both.
+The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF isolation is the differential LO phasor across the RF pins taken as power into the 100 ohm termination. The RF pins also carry 35.3 to 40.9 mV of common mode at 2 fLO, because the source nodes follow the higher gate, and that common mode is not counted as leakage. The IF offset is the differential DC at the IF pins with the LO running. It has no limit, and the baseband must take it. The four worst LO-to-RF samples are among the five with the largest IF offset, because the switches' threshold mismatch sets both.
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +277,9 @@ The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF i
      - 3.0
    * - RF-to-IF isolation (dB)
      - 55.0
-     - 69.9
-     - 61.1
-     - 4.1
+     - 70.1
+     - 61.2
+     - 4.2
    * - LO-to-IF isolation (dB)
      - 71.4
      - 84.2
@@ -291,9 +291,9 @@ The 16 mismatch samples of the isolation bench give the spread below. LO-to-RF i
      - +0.0
      - 3.9
 
-The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.48 dB, the return loss 11.99 dB and the test-mode prediction error 0.39 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.12 dB.
+The same run holds the project's rows at points that no locked corner covers. At fast transistors with low resistors, 85 C and 1.62 V the conversion gain is 4.46 dB, the return loss 11.99 dB and the test-mode prediction error 0.45 dB. At typical transistors at -40 C and 85 C the prediction error is at most 0.17 dB.
 
-The noise figure is an estimate from ``.noise`` with the switches frozen (one switch of each pair on, the quad's gates at vgb + 0.3 V and vgb - 0.3 V), and no periodic noise analysis was run. Each device's own output noise is referred to the input through the path that it takes in the running mixer. The switches, the tail resistors and the gate bias, whose noise is commutated with the signal, are taken at the RF points of channel 2 (3.98 to 4.224 GHz) through the frozen circuit's gain. The loads, the followers, the sinks and the sinks' bias are taken at the IF points (20 to 264 MHz) through the frozen gain with the drain-node filter's transimpedance at the IF in place of the one at the RF, both from an ``.ac`` of a test current at the core drains. The figure is the highest over the five point pairs, plus 10 log10(pi^2/8) = 0.91 dB for the double sideband. In the CI run at 2b7473c it is highest at 264 MHz, except at ff_cold (20 MHz). At 264 MHz the sources ahead of the switches add 2.42 times the source's noise at tt and 3.48 at ss_hot, most of it from the switches, and the sources after them 1.48 and 1.96, most of it from the loads. Referred through the frozen RF gain alone, as up to the whole run at 9da8623, the same runs read 13.77, 13.41, 16.69 and 10.41 dB, because the drain-node filter passes the drains' signal 25 to 32 dB less at the RF points than at the IF points while the followers' and sinks' noise enters after it (the design notes, Noise estimate through each source's path).
+The noise figure is an estimate from ``.noise`` with the switches frozen (one switch of each pair on, the quad's gates at vgb + 0.3 V and vgb - 0.3 V), and no periodic noise analysis was run. Each device's own output noise is referred to the input through the path that it takes in the running mixer. The switches, the tail resistors and the gate bias, whose noise is commutated with the signal, are taken at the RF points of channel 2 (3.98 to 4.224 GHz) through the frozen circuit's gain. The loads, the followers, the sinks and the sinks' bias are taken at the IF points (20 to 264 MHz) through the frozen gain with the drain-node filter's transimpedance at the IF in place of the one at the RF, both from an ``.ac`` of a test current at the core drains. The figure is the highest over the five point pairs, plus 10 log10(pi^2/8) = 0.91 dB for the double sideband. In the CI run at 39a9995 it is highest at 264 MHz, except at ff_cold (20 MHz). At 264 MHz the sources ahead of the switches add 2.42 times the source's noise at tt and 3.48 at ss_hot, most of it from the switches, and the sources after them 1.48 and 1.96, most of it from the loads. Referred through the frozen RF gain alone, as up to the whole run at 9da8623, the same runs read 13.77, 13.41, 16.69 and 10.41 dB, because the drain-node filter passes the drains' signal 25 to 32 dB less at the RF points than at the IF points while the followers' and sinks' noise enters after it (the design notes, Noise estimate through each source's path).
 
 .. image:: plots/conversion_gain.png
 
@@ -306,7 +306,7 @@ The two-tone plot shows the model's IF output per tone against the input power p
 Crossings
 ---------
 
-``make crossings`` runs every block's shortest bench at the four crossings of the specification's ranges that the locked corners leave out. Each has slow transistors with low resistors and capacitors (at 1.62 V, -40 C and 85 C) or fast transistors with high ones (at 1.98 V and -40 C, and at 1.62 V and 85 C). The run in the working tree of commit be76495, whose cells and layouts are those of 32faa66, simulated the drawn blocks from their merged extractions. It met every row, and every block worked. The testmode bench also ran its 16 mismatch samples at each crossing.
+``make crossings`` runs every block's shortest bench at the four crossings of the specification's ranges that the locked corners leave out. Each has slow transistors with low resistors and capacitors (at 1.62 V, -40 C and 85 C) or fast transistors with high ones (at 1.98 V and -40 C, and at 1.62 V and 85 C). The run in the working tree of commit be76495, whose cells and layouts are those of 32faa66, simulated the drawn blocks from their merged extractions. It met every row, and every block worked. The testmode bench also ran its 16 mismatch samples at each crossing. The run predates the cubic resampling of the spectrum (commit abf407c), which reads the gain deck at tt 0.015 dB lower at a 5 ps maximum step and 0.061 dB lower at 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +435,7 @@ Every analog block is drawn by its own script in ``layout/`` from the shared dev
      - 3,061
      - replica in the quad's 4 um fingers with dummies on two tail units; the two sense strings interleaved ABBA with a dummy at each end
 
-The areas are the core configuration's figures from the CI run at 2b7473c.
+The areas are the core configuration's figures from the CI run at 39a9995.
 
 .. image:: plots/core_layout.png
 
@@ -465,7 +465,7 @@ test_mux has its transistors above a channel of met4 tracks and its resistors be
 Block rows
 ~~~~~~~~~~
 
-Each drawn block has a row of its own in the core configuration, simulated from its merged extraction with ideal references in place of its neighbours (benches in ``benches/blocks/``). nbias comes from an ideal 100 uA into a copy of the bias block's diode. The values are from the CI run at 2b7473c. Up to the whole run at 9da8623 these benches simulated Magic's own netlists, with the shorted dummies in place, and read within 1.6 % of the values below.
+Each drawn block has a row of its own in the core configuration, simulated from its merged extraction with ideal references in place of its neighbours (benches in ``benches/blocks/``). nbias comes from an ideal 100 uA into a copy of the bias block's diode. The values are from the CI run at 39a9995. Up to the whole run at 9da8623 these benches simulated Magic's own netlists, with the shorted dummies in place, and read within 1.6 % of the values below.
 
 .. list-table::
    :header-rows: 1
@@ -556,7 +556,7 @@ The conversion gain goes as (2/pi)(gm + gmb) R_L times the losses after the core
      - fitted
      - a low supply takes the running switches and the followers toward triode
 
-No constant is adjusted per part. The constants are fitted by ``python3 -m madix.fit_testmode`` over ten transistor-level points on the extracted core: the four corners, each also at the other end of the supply range, and two corners with the passives against the transistors. The constants were refitted at commit 18aed10, after the IF common-mode filter took about 0.4 dB from the gain, and written into ``madix/testmode_constants.py`` (commit dbe9b83). The fitted points lie within 0.311 dB of the simulated gain. Six points left out of the fit lie within 0.579 dB (``python3 -m madix.fit_testmode --check`` at commit dbe9b83, with fast transistors and high passives at 85 C and 1.62 V the worst): fast at 85 C and 1.62 V, typical at -40 C and 85 C, slow with low passives at -40 C, and fast with high passives at 85 C and 1.62 V and at -40 C and 1.62 V.
+No constant is adjusted per part. The constants are fitted by ``python3 -m madix.fit_testmode`` over ten transistor-level points on the extracted core: the four corners, each also at the other end of the supply range, and two corners with the passives against the transistors. The constants were refitted at commit 18aed10, after the IF common-mode filter took about 0.4 dB from the gain, and written into ``madix/testmode_constants.py`` (commit dbe9b83). The fitted points lie within 0.311 dB of the simulated gain. Six points left out of the fit lie within 0.579 dB (``python3 -m madix.fit_testmode --check`` at commit dbe9b83, with fast transistors and high passives at 85 C and 1.62 V the worst): fast at 85 C and 1.62 V, typical at -40 C and 85 C, slow with low passives at -40 C, and fast with high passives at 85 C and 1.62 V and at -40 C and 1.62 V. The fit and its check predate the cubic resampling of the spectrum (commit abf407c), which reads the gain deck at tt 0.015 dB lower at a 5 ps maximum step and 0.061 dB lower at 10 ps.
 
 Power-down
 ----------
@@ -568,7 +568,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI at 2b7473c)
+   * - Figure (CI at 39a9995)
      - Limit
      - tt
      - ss_cold
@@ -585,7 +585,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      -
      -
      -
-     - 0.699
+     - 0.698
    * - Largest gate-to-drain or gate-to-source voltage of the LO pair with EN low (V)
      - at most 1.98
      - 0.674
@@ -600,10 +600,10 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - 0.129
    * - Channel-2 gain from 1 us after EN rises, less the gain with EN high throughout (dB)
      - at most 0.5
-     - 0.00032
-     - 0.00081
-     - 0.00004
-     - 0.00013
+     - 0.00023
+     - 0.00062
+     - 0.00011
+     - 0.00116
    * - EN pull-down current with EN high (uA)
      - at most 20
      - 11.19
@@ -611,7 +611,7 @@ EN can rise and fall at any time, with or without LO and RF. The bias starts fro
      - 8.87
      - 14.34
 
-The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and a second run keeps EN high throughout, with its gain window from 100 to 350 ns. Each run goes at a 100 ps maximum step up to 3 ns before its gain window and then through the window at 10 ps, started from the node voltages at the end of the coarse part. The split also places the points of both windows alike against the grid that the gain is read on, where those of the single run at 10 ps fell differently, so the figure fell from 0.026 dB in the whole run at 9da8623 to under 0.001 dB (the design notes, Wake-up bench at a coarse step). In the single run of 9da8623 the IF output appeared within about 150 ns of the edge (plot below). The start-up fault startup_cut_on_en puts the start-up's series pfet on en in place of en_b. In the CI run at a95d2fe it drew 2.88 uA in power-down at tt and was caught by the powerdown_current row. Since bias is drawn, the fault slips the bias layout script and the schematic together. Its entry's build step (``make extract``) redraws and re-extracts the slipped bias, and in the CI run at 2b7473c the fault read 2.91 uA at tt and was caught.
+The supply current is averaged over 50 ns of a transient with the LO running, since an operating point can fail silently. In the wake-up bench EN rises at 50 ns with a 1 ns edge while the LO and the five RF tones run, and a second run keeps EN high throughout, with its gain window from 100 to 350 ns. Each run goes at a 100 ps maximum step up to 3 ns before its gain window and then through the window at 20 ps, started from the node voltages at the end of the coarse part. The single 10 ps run of the whole run at 9da8623 read 0.026 dB. That figure came from the linear resampling of the spectrum, because the points of its two windows fell differently against the resampling grid (the design notes, Wake-up bench at a coarse step). In the CI run at 39a9995 the figure is at most 0.0012 dB (ff_cold). In the single run of 9da8623 the IF output appeared within about 150 ns of the edge (plot below). The start-up fault startup_cut_on_en puts the start-up's series pfet on en in place of en_b. In the CI run at a95d2fe it drew 2.88 uA in power-down at tt and was caught by the powerdown_current row. Since bias is drawn, the fault slips the bias layout script and the schematic together. Its entry's build step (``make extract``) redraws and re-extracts the slipped bias, and in the CI run at 39a9995 the fault read 2.91 uA at tt and was caught. The fault nbias_caps_on_kick lands the strap of the nbias decoupling MIMs on the start-up's kick spine, so the start-up pull-up must charge 2 pF and the bias comes up late after EN rises (the design notes, Capacitance on the start-up kick). In the CI run at 39a9995 the woken window read a gain of -134.9 dB at ss_cold and -112.6 dB at ss_hot, and the wakeup row caught the fault at 141.43 dB (ss_cold).
 
 .. image:: plots/wakeup.png
 
@@ -623,7 +623,7 @@ In MB-OFDM Mode 1 the LO hops among the three channels every symbol, and the sub
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI at 2b7473c)
+   * - Figure (CI at 39a9995)
      - Limit
      - tt
      - ss_cold
@@ -631,10 +631,10 @@ In MB-OFDM Mode 1 the LO hops among the three channels every symbol, and the sub
      - ff_cold
    * - Largest IF difference from 9.47 to 40 ns after the hop, worse direction (dB of the IF tone)
      - at most -20
-     - -69.3
+     - -68.5
      - -59.8
      - -60.1
-     - -75.5
+     - -75.3
    * - Steady IF tone, channel 1 and channel 3 (mV)
      -
      - 8.75, 8.68
@@ -657,11 +657,11 @@ Model
    y = s (a1 x + a3 x^3) + a2 x^2
    v_IF = y / (1 + j f / f_pole) + k_LO v_LO + k_sup (VDD - 1.8 V)
 
-with each RF pin loaded by r_in in parallel with c_in, each LO pin by r_LO, and the IF pins driven about the common mode v_cm. The quadratic term reaches the IF without the LO. v_sw = 0.115 V sets the switching function so that the gain rises by 0.10 dB from -3 to +3 dBm of LO, as the transistors' did at tt in the ``make lo_power`` run on the cells of commit 124740f. The run on the drawn blocks (Sweeps outside CI) reads 0.147 dB at tt, and v_sw was not refitted to it.
+with each RF pin loaded by r_in in parallel with c_in, each LO pin by r_LO, and the IF pins driven about the common mode v_cm. The quadratic term reaches the IF without the LO. v_sw = 0.115 V sets the switching function so that the gain rises by 0.10 dB from -3 to +3 dBm of LO, as the transistors' did at tt in the ``make lo_power`` run on the cells of commit 124740f. The run on the drawn blocks (Sweeps outside CI) reads 0.147 dB at tt, and v_sw was not refitted to it. Both runs predate the cubic resampling of the spectrum (commit abf407c).
 
 The model has an EN terminal, loaded by r_en = 140 kohm to VSS. EN is compared with half the supply through a tanh of 50 mV width, and the result multiplies the mixing terms and the whole IF drive. With EN low the model has no gain and no feedthrough, and both IF pins sit at VDD less v_off, where v_off = 0.07 V is the power-down output level that the powerdown bench reads at tt. The model bench runs the model once more with EN low and prints the peak differential output (asleep_if_uv, 0 uV) and the output common mode (asleep_if_cm_v).
 
-The model bench (``python3 -m madix.model``) fits the parameters at each corner and each mismatch sample to one transient run of the whole circuit, whose sources are switched from one part to the next by envelopes with 2 ns edges. At a corner the run starts with a single tone at 4,060 MHz stepped through five levels from -30 to -15 dBm, 60 ns each from 40 ns on, and each level is read over its last 50 ns. a3 is fitted to that compression. Two equal tones at -20 dBm follow, read over 50 ns after 50 ns of settling, and a2 is taken from their second-order product at 20 MHz, which at a sample carries the sample's own mismatch. Last come the five small tones with a 10 mV supply tone at 8 MHz, read over 250 ns after 50 ns, which give a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. A sample is judged on IIP2 alone, which does not depend on a3, so it skips the sweep, fits a3 = 0 and prints no third-order figure. Its two-tone part starts from the operating point and is read after 100 ns of settling. The run is 740 ns at a corner and 450 ns at a sample, both at a 10 ps maximum step. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, read over 100 to 200 ns, and with the five small tones for its channel-2 gain. The fitted values below and the intercept, compression and headroom figures after them are from the CI run at 2b7473c.
+The model bench (``python3 -m madix.model``) fits the parameters at each corner and each mismatch sample to one transient run of the whole circuit, whose sources are switched from one part to the next by envelopes with 2 ns edges. At a corner the run starts with a single tone at 4,060 MHz stepped through five levels from -30 to -15 dBm, 60 ns each from 40 ns on, and each level is read over its last 50 ns. a3 is fitted to that compression. Two equal tones at -20 dBm follow, read over 50 ns after 50 ns of settling, and a2 is taken from their second-order product at 20 MHz, which at a sample carries the sample's own mismatch. Last come the five small tones with a 10 mV supply tone at 8 MHz, read over 250 ns after 50 ns, which give a1 and the pole from the gain over the IF band, the input admittance, the LO pin voltage, the LO feedthrough and the supply coupling. A sample is judged on IIP2 alone, which does not depend on a3, so it skips the sweep, fits a3 = 0 and prints no third-order figure. Its two-tone part starts from the operating point and is read after 100 ns of settling. The run is 740 ns at a corner and 450 ns at a sample, both at a 10 ps maximum step. The model then runs alone with equal tones at -30 dBm for IIP3 and IIP2, read over 100 to 200 ns, and with the five small tones for its channel-2 gain. The fitted values below and the intercept, compression and headroom figures after them are from the CI run at 39a9995.
 
 .. list-table::
    :header-rows: 1
@@ -672,47 +672,47 @@ The model bench (``python3 -m madix.model``) fits the parameters at each corner 
      - ss_hot
      - ff_cold
    * - a1
-     - 3.491
-     - 3.789
-     - 3.438
-     - 3.713
+     - 3.469
+     - 3.765
+     - 3.416
+     - 3.689
    * - a3 (1/V^2)
-     - -6.42
-     - -9.96
-     - -7.88
+     - -6.29
+     - -9.75
      - -7.73
+     - -7.59
    * - a2 (1/V)
      - 0.0063
      - 0.0058
-     - 0.0066
-     - 0.0043
+     - 0.0065
+     - 0.0042
    * - r_in (ohm), c_in (fF)
      - 53.9, 317
      - 57.4, 310
      - 62.1, 303
      - 43.6, 367
    * - f_pole (MHz)
-     - 649
-     - 526
-     - 490
-     - 889
+     - 646
+     - 524
+     - 488
+     - 881
    * - LO-to-IF isolation, 1/k_LO (dB)
      - 83.8
      - 85.4
      - 87.2
-     - 80.4
+     - 80.3
    * - Supply coupling k_sup (dB)
-     - -90.5
-     - -80.1
-     - -89.1
-     - -89.8
+     - -90.8
+     - -79.9
+     - -89.2
+     - -90.0
    * - Transistors' own two-tone intercept at -20 dBm (dBm)
-     - 7.67
+     - 7.66
      - 5.59
      - 5.37
      - 8.84
 
-Without mismatch the differential output of a supply tone, which both halves see alike, is a null of the symmetric circuit, so the corner values of k_sup are residues of that null and carry no meaning. Under mismatch the 16 samples at tt read -73.2 to -49.1 dB, with a median of -60.4 dB (CI at 2b7473c), and that range is what the model's supply term stands for. A system simulation that needs the supply coupling of a real part should take k_sup from it rather than from a corner's fit.
+Without mismatch the differential output of a supply tone, which both halves see alike, is a null of the symmetric circuit, so the corner values of k_sup are residues of that null and carry no meaning. Under mismatch the 16 samples at tt read -73.2 to -49.1 dB, with a median of -60.4 dB (CI at 39a9995), and that range is what the model's supply term stands for. A system simulation that needs the supply coupling of a real part should take k_sup from it rather than from a corner's fit.
 
 .. list-table::
    :header-rows: 1
@@ -758,7 +758,7 @@ Without mismatch the differential output of a supply tone, which both halves see
      - -50.1
      - -72.8
 
-The IF common-mode filter moved the output pole from 1.3 to 2.1 GHz down to 0.49 to 0.89 GHz. In the CI run at a95d2fe the filter had also lowered the LO feedthrough by 9.5 to 11.4 dB. The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 2.19, 1.95, 1.45 and 3.00 dB at tt, ss_cold, ss_hot and ff_cold (signoff sim at f0281b1). This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to, so the model errs on the safe side.
+The IF common-mode filter moved the output pole from 1.3 to 2.1 GHz down to 0.49 to 0.88 GHz. In the CI run at a95d2fe the filter had also lowered the LO feedthrough by 9.5 to 11.4 dB. The model's IIP3 is below the transistors' own two-tone intercept at every corner: by 2.14, 1.88, 1.40 and 2.97 dB at tt, ss_cold, ss_hot and ff_cold. This is because the fifth and higher orders add to the single-tone compression that a3 is fitted to, so the model errs on the safe side.
 
 Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF output is 0.17 to 0.19 V peak differential and the gain has compressed by 0.07 to 0.12 dB. At that level the stage from the source nodes to the load nodes (the switches into their loads) compresses most at every corner, by 0.07 to 0.11 dB, against at most 0.014 dB in the followers and nothing measurable at the input. The headroom that ends first is the follower sinks' at ss_hot, where the IF output's trough is 62 mV above the sinks' vdsat at -15 dBm (against 0.30 V at tt), while the switches keep at least 0.39 V of drain-source voltage. The sweep stops there, so it stays below the output limit at every corner.
 
@@ -786,12 +786,38 @@ Test controller
      - EN and TEST and TSEL
      - the transmission gate from the IF common-mode sense to TPAD
 
-The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Only the inputs are buffered by the flow, because every cell costs the analog benches about as much simulation time as a transistor of the mixer, and the outputs drive only a few switch gates. Figures of the CI run at 2b7473c: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.409 ns at the slow corner and 0.143 ns at the fast corner.
+The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Every transistor of the controller costs the analog benches about as much simulation time as one of the mixer, so synthesis maps the decode onto inv_1, nand2_1, nor2_1 and buf_1 alone. The ports are not buffered and placement is not timing driven, because the outputs drive only a few switch gates. The routed netlist holds the 11 cells below, with 38 transistors in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Transistors
+     - Drives
+   * - sky130_fd_sc_hd__inv_1
+     - 3
+     - 6
+     - awake_b, hold, and the complement of TSEL inside the decode
+   * - sky130_fd_sc_hd__nand2_1
+     - 3
+     - 12
+     - hold_b, sel_rep_b and sel_cm_b
+   * - sky130_fd_sc_hd__nor2_1
+     - 2
+     - 8
+     - sel_rep and sel_cm, each through a buf_1
+   * - sky130_fd_sc_hd__buf_1
+     - 3
+     - 12
+     - awake from EN, and sel_rep and sel_cm, where the flow's repair of slew and load capacitance placed a buffer after each nor2_1
+
+Figures of the CI run at 39a9995: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.371 ns at the slow corner and 0.135 ns at the fast corner.
 
 Sweeps outside CI
 -----------------
 
-``make lo_power`` ran the gain bench with the LO from -3 to +3 dBm at tt and ss_hot, once, in the working tree of commit be76495, whose cells and layouts are those of 32faa66, with the drawn blocks simulated from their merged extractions. Every point met the gain row. From -3 to +3 dBm the gain rises by 0.147 dB at tt and by 0.077 dB at ss_hot, where it stays within 0.003 dB from +1 dBm up.
+``make lo_power`` ran the gain bench with the LO from -3 to +3 dBm at tt and ss_hot, once, in the working tree of commit be76495, whose cells and layouts are those of 32faa66, with the drawn blocks simulated from their merged extractions. Every point met the gain row. From -3 to +3 dBm the gain rises by 0.147 dB at tt and by 0.077 dB at ss_hot, where it stays within 0.003 dB from +1 dBm up. The run predates the cubic resampling of the spectrum (commit abf407c), which reads the gain deck at tt 0.015 dB lower at the gain bench's 5 ps maximum step.
 
 .. list-table::
    :header-rows: 1
@@ -877,7 +903,7 @@ Sweeps outside CI
      - 0.106 dB
      - 0
 
-The same run's test-mode bench gave 0.089 dB at tt, 0.076 dB held out (tt, 85 C, 1.62 V) and 0.117 and 0.110 dB at the typical temperatures (-40 and 85 C). Against the 16 samples of the CI run at 2b7473c, the 64 samples bring the worst LO-to-RF isolation down from 49.43 to 46.63 dB, 1.6 dB above its limit, and the worst test-mode prediction error up from 0.349 to 0.446 dB. The worst RF-to-IF isolation moves from 54.99 to 54.77 dB and the worst supply rejection from 62.09 to 61.93 dB, and LO-to-IF isolation keeps its worst case at sample 1.
+The same run's test-mode bench gave 0.089 dB at tt, 0.076 dB held out (tt, 85 C, 1.62 V) and 0.117 and 0.110 dB at the typical temperatures (-40 and 85 C). Against the 16 samples of the CI run at 2b7473c, the 64 samples bring the worst LO-to-RF isolation down from 49.43 to 46.63 dB, 1.6 dB above its limit, and the worst test-mode prediction error up from 0.349 to 0.446 dB. The worst RF-to-IF isolation moves from 54.99 to 54.77 dB and the worst supply rejection from 62.09 to 61.93 dB, and LO-to-IF isolation keeps its worst case at sample 1. Both runs predate the cubic resampling of the spectrum (commit abf407c), which reads the gain deck at tt 0.061 dB lower at a 10 ps maximum step and 0.193 dB lower at 20 ps. With the cubic, the CI run at 39a9995 reads a worst supply rejection of 61.90 dB and a worst test-mode prediction error of 0.409 dB over its 16 samples (Characteristics).
 
 .. image:: plots/mismatch.png
 
@@ -892,22 +918,22 @@ Blocks
      - Main values at tt, and their source
    * - mixer_core (drawn)
      - quad of nfet_01v8 48/0.15 um with 12 fingers, 250 ohm tails (twelve 3 kohm res_high_po units), 281 ohm loads, 8.2 pF RF coupling (four MIM squares a side), 1 pF LO coupling and 15 kohm gate-bias resistors
-     - 1.46 mA a side with the LO off, 1.91 mA running (gain bench, CI at 2b7473c)
+     - 1.46 mA a side with the LO off, 1.91 mA running (gain bench, CI at 39a9995)
    * - lo_pair (drawn)
      - CML pair 40/0.15 um with 150 ohm res_high_po loads
      - tail current from lo_buffer
    * - lo_buffer (drawn)
      - input coupling and gate bias of the pair, the 92-finger tail set by v(nbias) across a 14 kohm res_high_po through a small amplifier loop, hold by a transmission gate and a pull-down on the tail gate, power-down switches that hold the tail gate at VSS and the amplifier output and the pair's gate bias at VDD and open the gate-bias replica
-     - 5.55 mA into the extracted lo_pair at channel 2 (lo_drive bench at tt, CI at 2b7473c)
+     - 5.55 mA into the extracted lo_pair at channel 2 (lo_drive bench at tt, CI at 39a9995)
    * - if_buffer (drawn)
      - nfet_01v8_lvt source followers 200/0.15 um on nfet sinks of 20 nbias units, common-mode filter of 0.5 pF MIM on each core IF node and 2 pF on each output
-     - 2 mA a side by design (20 units of the 100 uA nbias reference); -1.51 dB at 264 MHz (follower bench at tt, CI at 2b7473c)
+     - 2 mA a side by design (20 units of the 100 uA nbias reference); -1.51 dB at 264 MHz (follower bench at tt, CI at 39a9995)
    * - bias (drawn)
      - cascoded constant-gm reference with res_high_po R_B and start-up, gate-bias replica of one twelfth of a half fed with 120 uA, nbias reference of 100 uA, MIM decoupling, power-down switches that hold the pfet mirror gate at VDD and the core, nbias and vgb at VSS, cut the start-up pull-up and hold its output low
-     - 0.38 mA, 118.9 uA into the gate-bias replica (bias_currents bench at tt, CI at 2b7473c)
+     - 0.38 mA, 118.9 uA into the gate-bias replica (bias_currents bench at tt, CI at 39a9995)
    * - test_mux (drawn)
      - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on EN (about 140 kohm), TEST and TSEL
      - no current in normal mode
    * - test_ctrl
-     - buffer of EN and decode of TEST and TSEL (``rtl/test_ctrl.sv``) in sky130_fd_sc_hd cells, written into ``cells/test_ctrl.spice`` from the routed netlist by ``flow/spice.py``
+     - buffer of EN and decode of TEST and TSEL (``rtl/test_ctrl.sv``) in 11 sky130_fd_sc_hd cells (38 transistors), written into ``cells/test_ctrl.spice`` from the routed netlist by ``flow/spice.py``
      - normal mode whenever EN is high and TEST is low

@@ -135,7 +135,7 @@ The landing's CI of 939574f did not finish within the 7,200 s that CI allows, an
 
 Time step
 ---------
-The gain deck at tt, run by ``signoff sim`` with the maximum step edited in a scratch copy, read 6.1566 dB at 5 ps, 6.2031 dB at 10 ps and 6.3429 dB at 20 ps, in 159.8, 82.7 and 49.5 s of analysis time. The differences go as the square of the step, as the trapezoidal rule's do, so the zero-step figure is about 6.141 dB. A 5 ps step therefore reads 0.016 dB high and 10 ps reads 0.062 dB high. The gain row keeps 5 ps. Every other LO bench and the model bench's transistor runs take 10 ps, which is 25 points a period of the channel-2 LO, and the model's own deck keeps 5 ps.
+The gain deck at tt, run by ``signoff sim`` with the maximum step edited in a scratch copy, read 6.1566 dB at 5 ps, 6.2031 dB at 10 ps and 6.3429 dB at 20 ps, in 159.8, 82.7 and 49.5 s of analysis time. The differences go as the square of the step, as the trapezoidal rule's do, so the zero-step figure is about 6.141 dB. A 5 ps step therefore reads 0.016 dB high and 10 ps reads 0.062 dB high. The gain row keeps 5 ps. Every other LO bench and the model bench's transistor runs take 10 ps, which is 25 points a period of the channel-2 LO, and the model's own deck keeps 5 ps. Most of those differences turned out to be the spectrum's linear resampling and not the step (section Linear resampling of the spectrum).
 
 Single runs at tt on the new step (``signoff sim`` on the working tree of 9da8623) are compared here with the whole run at eff7599. Function read 6.1754 against 6.1392 dB, startup 6.1925 against 6.1540 dB, hop_settling -69.26 against -69.12 dB, wakeup 0.0255 against 0.0063 dB, iip3 5.4686 against 5.4747 dBm and model_agreement 0.0156 against 0.0204 dB.
 
@@ -193,7 +193,7 @@ The gain reading depends on where ngspice's points fall in the window. ``madix.s
 
 Simulation time
 ---------------
-The whole sign-off of commit 32faa66 summed 22,387 s of ngspice analysis time (every "Total analysis time" in its logs under build/signoff/) in a whole ``make check`` in a fresh clone on this host, run four benches at a time beside other simulations. The largest parts were ripple (6,899 s for 16 samples), the model bench (4,532 s), wakeup (2,598 s), testmode (1,998 s), the core configuration's match on Magic's own netlists (1,203 s), startup (1,141 s) and the faults (1,295 s). The whole ``.ci/run`` of commit 2b7473c, in a fresh clone with an empty HOME and four benches at a time beside the 64-sample mismatch sweep, summed 13,599 s, which is 0.61 of 32faa66's. The aim of half is missed, and signoff/pending says so. The host's speed moves with what runs beside a bench, by up to a fifth for one bench (match took 18 % more and isolation 9 % less with unchanged decks), but the benches whose decks did not change (isolation, current, match, hop, powerdown) took 1,577 s together against 1,596 s, so the two runs saw about the same host. The gain bench took 849 s against 704 s although its runs are a sixth shorter, which is that spread. The commit after 2b7473c gives the model alone its 100 ns two-tone window back (below), which costs about a second a run. The whole ``.ci/run`` of 9ee4271, which holds that change, ran alone on the 8 cores in 1,979 s and summed 12,092 s (0.54), but its unchanged benches took 1,344 s against 1,596 s, so that host was about a sixth faster than the one that ran 32faa66.
+The whole sign-off of commit 32faa66 summed 22,387 s of ngspice analysis time (every "Total analysis time" in its logs under build/signoff/) in a whole ``make check`` in a fresh clone on this host, run four benches at a time beside other simulations. The largest parts were ripple (6,899 s for 16 samples), the model bench (4,532 s), wakeup (2,598 s), testmode (1,998 s), the core configuration's match on Magic's own netlists (1,203 s), startup (1,141 s) and the faults (1,295 s). The whole ``.ci/run`` of commit 2b7473c, in a fresh clone with an empty HOME and four benches at a time beside the 64-sample mismatch sweep, summed 13,599 s, which is 0.61 of 32faa66's. The aim of half was missed then, and the second pass below meets it. The host's speed moves with what runs beside a bench, by up to a fifth for one bench (match took 18 % more and isolation 9 % less with unchanged decks), but the benches whose decks did not change (isolation, current, match, hop, powerdown) took 1,577 s together against 1,596 s, so the two runs saw about the same host. The gain bench took 849 s against 704 s although its runs are a sixth shorter, which is that spread. The commit after 2b7473c gives the model alone its 100 ns two-tone window back (below), which costs about a second a run. The whole ``.ci/run`` of 9ee4271, which holds that change, ran alone on the 8 cores in 1,979 s and summed 12,092 s (0.54), but its unchanged benches took 1,344 s against 1,596 s, so that host was about a sixth faster than the one that ran 32faa66.
 
 Each change below was compared at tt and at the corner or sample where its row is tightest, against the 32faa66 run, with the tolerances of 0.05 dB for gain and return loss, 0.02 dB for the test prediction and 0.5 dB for a ratio with more than 20 dB of margin. No row, limit, corner, sample count, seed, stimulus level or figure's definition changed.
 
@@ -261,3 +261,122 @@ Attempts that did not hold, each run with ``signoff sim`` on a scratch copy at t
 Extraction before the merged netlists exist
 -------------------------------------------
 Once signoff/core.toml named the merged netlists (``extracted`` keys), ``make extract`` stopped in a fresh copy at its first step, because ``signoff extract signoff/core.toml`` refused a configuration whose extracted files did not exist yet, and they are what the step makes. ``make extract`` now extracts through ``layout/extract.toml``, which lists the six drawn blocks with their layouts and schematics and no extracted keys, and a patched copy of swapped_hold_gate then rebuilt and was caught by lo_gate_swing (0.0105 V at tt, ``signoff sim`` of the copy).
+
+Linear resampling of the spectrum
+---------------------------------
+``madix.spectrum`` interpolated the simulator's points linearly onto a uniform grid at their mean step before the transform. Between two points dt apart a linear interpolation loses up to 1 - cos(pi f dt) of a tone at f, which is 0.07 dB for 4 GHz at 10 ps and 0.19 dB at 20 ps onto the 15 ps grid that 16 points a period ask for. The RF pins are the reference of every conversion gain while the IF tones lose nothing, so every gain read high, by an amount that depended on where the points fell. Read again from the same raw files, the gain deck at tt gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - linear (dB)
+     - cubic (dB)
+     - analysis time (s)
+   * - 5 ps
+     - 6.1566
+     - 6.1412
+     - 52.5
+   * - 10 ps
+     - 6.2031
+     - 6.1423
+     - 27.5
+   * - 20 ps
+     - 6.3429
+     - 6.1496
+     - 16.8
+
+The spectrum now takes each grid value from a four-point cubic through the simulator's own points, which reads a 4.06 GHz tone within 0.01 dB at 10 and 20 ps wherever the points fall (tests/test_spectrum.py). Points that follow their neighbour by less than a quarter of the mean step are dropped first, because a cubic through two points a thousandth of a step apart takes their difference as a slope and magnifies the solver's tolerance into the wave. The hop bench resamples both of its runs with the same cubic. At ss_hot the three steps read 5.5602, 5.5601 and 5.5686 dB, so the step's own error is 0.001 dB at 10 ps and under 0.01 dB at 20 ps. The figures come from ``signoff sim`` of the gain deck at its own step and of scratch copies with the step edited, run side by side on this host.
+
+Simulation time, second pass
+----------------------------
+With the spectrum read exactly, each LO bench was run at a longer step in a scratch copy, side by side with the bench at its old step, both with the cubic resampling (``signoff sim`` at the working tree of abf407c). A bench took the longer step only where it read within the tolerances of the first pass at tt and at the corner where its row is tightest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 40 26
+
+   * - Bench
+     - Step
+     - Readings, old step against new
+     - Analysis time of one run (s), old against new
+   * - channels
+     - 10 to 20 ps
+     - 6.1287 against 6.1337 dB at tt, 5.5481 against 5.5543 dB at ss_hot
+     - 30.2 against 15.7 (last channel)
+   * - startup
+     - window 10 to 20 ps
+     - 6.1418 against 6.1495 dB at tt, 5.5594 against 5.5686 dB at ss_hot, where the row is tightest, and 6.4948 against 6.5121 dB at ss_cold
+     - 80.6 against 51.5
+   * - wakeup
+     - fine part 10 to 20 ps
+     - 0.00022 against 0.00024 dB at tt, 0.00071 against 0.00064 dB at ss_cold; woken gain 6.1427 against 6.1501 dB at tt
+     - 80.3 against 54.0
+   * - testmode
+     - 10 to 15 ps
+     - 0.0288 against 0.0302 dB at tt, 0.1779 against 0.1829 dB at ff_cold, 0.4544 against 0.4518 dB at ff_cold with 85 C and 1.62 V
+     - 28.7 against 21.1
+
+Steps tried and not taken:
+
+- gain at 10 ps read 6.1423 against 6.1412 dB at tt and 5.5601 against 5.5602 dB at ss_hot, but the same run's common mode at 2 fLO on the IF pins (if_cm_ripple) read 4.64 against 4.78 mV at tt, 3 % low, and that row has no stated tolerance, so the gain bench keeps 5 ps.
+- testmode at 20 ps moved the prediction error at ff_cold by 0.025 dB (0.2032 against 0.1779 dB), over 0.02 dB.
+- hop at 20 ps read -50.32 against -69.18 dB at tt and -49.69 against -59.73 dB at ss_cold. The cubic did not change this, so it is the simulator's own error.
+- isolation at 20 ps read rf_if_isolation 59.96 against 59.62 dB at sample 1. Its row has 13 dB of margin, so 0.5 dB does not apply, and the bench keeps 10 ps.
+- the model bench's transistor runs at 20 ps read iip3 3.809 against 3.698 dBm at ss_cold and iip2 56.24 against 58.16 dBm at tt, so they keep 10 ps.
+
+The test controller cost as much time as the rest of the circuit. A diagnostic copy of the gain deck at 10 ps with the controller's outputs tied to their normal-mode levels took 13.7 s of analysis time at tt against 27.3 s, because each of the controller's 76 transistors is evaluated at every time step like one of the mixer's 56 merged ones. The flow now maps the decode onto inv_1, nand2_1, nor2_1 and buf_1 alone, leaves the ports unbuffered and places without timing-driven repair, which had added buffers on the outputs. The routed netlist holds 11 cells and 38 transistors, with slack of 0.371 ns slow and 0.135 ns fast (``make logic``), and the gain deck at tt read 6.1422 dB in 20.3 s against 6.1423 dB in 28.5 s with the old controller.
+
+A whole ``make check`` of commit 32faa66 and a whole ``.ci/run`` of commit 39a9995, each in a fresh clone with ``JOBS=4``, ran side by side on one 8-core host. Both ended SIGNOFF PASS on both configurations. The 32faa66 run summed 7,284 s of analysis time and the 39a9995 run 3,029 s, which is 0.42. The 39a9995 run finished first, after 17 minutes, and the 32faa66 run spent its last 20 of 38 minutes alone on the host, so the ratio errs on the high side. Each row's worst figure is given beside its bench. Gains read about 0.015 dB lower at 5 ps and 0.06 dB lower at 10 ps in the second run because of the cubic resampling, and the test prediction's error moved with them, since its constants were fitted to gains read linearly. The constants were not refitted, and every test-mode row keeps more than 1 dB of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - Bench
+     - Worst figure, 32faa66 against 39a9995
+     - Analysis time (s), 32faa66 against 39a9995
+   * - ripple
+     - supply_rejection 61.99 against 61.90 dB
+     - 2,132 against 676
+   * - model
+     - iip3 3.628 against 3.708 dBm, model_agreement 0.025 against 0.010 dB, iip2 50.52 against 50.44 dBm
+     - 1,315 against 766
+   * - testmode
+     - test_prediction 0.239 against 0.224 dB, held out 0.394 against 0.452 dB, typical temperatures 0.117 against 0.173 dB, mismatch 0.349 against 0.409 dB
+     - 734 against 323
+   * - wakeup
+     - wakeup 0.0258 against 0.0012 dB, en_pulldown 14.335 against 14.335 uA
+     - 669 against 134
+   * - core configuration
+     - core_return_loss 11.380 against 11.394 dB, lo_gate_swing 0.393 against 0.398 V
+     - 470 against 45
+   * - startup
+     - startup 5.610 against 5.569 dB
+     - 328 against 115
+   * - gain
+     - gain 5.575 against 5.560 dB, gain_fast_hot_low 4.476 against 4.461 dB, if_cm_ripple 8.42 against 8.47 mV
+     - 301 against 189
+   * - hop
+     - hop_settling -59.80 against -59.83 dB
+     - 211 against 157
+   * - channels
+     - function 5.595 against 5.554 dB, function_tt 6.175 against 6.134 dB
+     - 139 against 48
+   * - isolation
+     - lo_if 71.41 against 71.41 dB, lo_rf 49.43 against 49.37 dB, rf_if 54.99 against 55.04 dB
+     - 130 against 100
+   * - match
+     - return_loss 11.405 against 11.405 dB
+     - 127 against 92
+   * - powerdown and current
+     - powerdown_current 0.1282 against 0.1281 uA, supply_current 13.573 against 13.570 mA
+     - 50 against 34
+   * - faults
+     - every fault caught in both (nbias_caps_on_kick is new, swapped_hold_gate moved to the core configuration)
+     - 673 against 347
+
+
+Capacitance on the start-up kick
+--------------------------------
+No planted fault reached the wakeup row, and its run with EN high throughout now passes through the same coarse part and restart as the run under test, so a slow wake-up would have been seen only through the woken window. The fault nbias_caps_on_kick lands the strap of the nbias decoupling MIMs (2 pF) on the kick spine beside it. The start-up pull-up charges kick at only 1 to 3 uA, so xsu3 starts pulling pgate down late, and in probe decks on the bench's coarse deck the core came up about 0.8 us after EN at tt and 1.6 us after it at ss_cold. The woken window at ss_cold then falls before the bias is up, and the row reads 141 dB against at most 0.5 dB, while tt reads 0.001 dB (``signoff sim`` of a patched copy). Kick must carry nothing beyond its own wiring.

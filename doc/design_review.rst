@@ -253,3 +253,28 @@ The landings of power-down, band hopping, the other ports' isolation and every b
      - ``flow/spice.py`` took the target of an ``assign`` as any port, so an input port assigned from an internal net would have been written as a rename.
      - An assign whose target is an input port, by the netlist's own declaration or by the controller's interface, is refused.
      - tests/test_logic.py, test_spice_assign_to_an_input_refused (CI, 429 tests passed).
+
+Seventh review
+--------------
+
+The landing of the simulation-time work at commit b249c91 was read as decks, measurement code and design notes, to find figures that the changed benches compute wrongly and checks that can no longer fail. Figures marked CI come from the whole ``.ci/run`` in a fresh clone of commit 39a9995.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result
+   * - J1
+     - serious
+     - ``madix.spectrum`` resampled the simulator's points linearly onto a grid at their mean step. A 4.06 GHz tone then read 0.071 dB low on 10 ps points set 5 ps off the grid and 0.189 dB low on the ripple bench's 20 ps points, so every conversion gain read high by 0.01 to 0.19 dB, depending on where the points fell. The design notes put most of that down to the time step.
+     - The spectrum and the hop bench resample with a four-point cubic through the simulator's own points, after dropping points that follow their neighbour by under a quarter of the mean step. The gain deck was run again at 5, 10 and 20 ps, and the channels, start-up, wake-up and test-mode benches take longer steps where they read within the simulation-time tolerances.
+     - tests/test_spectrum.py: a 4.06 GHz tone on 10 and 20 ps points at three offsets from the grid reads within 0.01 dB, and close points with solver noise stay within 10 uV. The design notes, sections Linear resampling of the spectrum and Simulation time, second pass: 6.1412, 6.1423 and 6.1496 dB at 5, 10 and 20 ps at tt. Whole run 3,029 s of analysis time against 7,284 s for 32faa66 side by side (0.42).
+   * - J2
+     - minor
+     - No planted fault reached the wakeup row, and its reference run with EN high goes through the same coarse part and restart as the run under test, so a slow wake-up would be seen only through the woken window.
+     - The fault nbias_caps_on_kick lands the nbias decoupling strap on the start-up's kick spine in the bias layout, which delays the wake-up. It is aimed at the wakeup row.
+     - faults check (CI): caught by wakeup at ss_cold, 141.43 dB against at most 0.5 dB. The unplanted circuit reads at most 0.0012 dB (ff_cold).

@@ -22,42 +22,42 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file, joined in
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` in a fresh clone of commit 2b7473c, which ran `signoff run` on signoff/core.toml and signoff/madix.toml with every analog block drawn and simulated from its extraction. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted" means the six analog blocks as extracted netlists (capacitance only, fingers merged, shorted dummies left out) with estimated wire loads only on the routes between blocks and the test controller as its routed netlist. Both configurations simulate the same merged extractions. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted circuit. Gain is read over 250 ns from 40 ns after the LO starts. The gain bench runs at a 5 ps maximum step and the other LO benches at 10 ps through their windows, which reads the gain about 0.05 dB higher (the design notes, Time step), and the ripple bench runs at 20 ps. Both configurations ended SIGNOFF PASS: core 7 of 7 rows, madix 33 of 33. The faults check caught tail_unit_wrong_side (LVS) and swapped_hold_gate (lo_gate_swing 0.0093 V at ff_cold, every channel and corner outside its window) in the core configuration, and sink_reference_size (the model's iip3 -13.03 dBm at ss_cold), select_without_test (logic_bench 3,712 failed checks) and startup_cut_on_en (powerdown_current 2.91 uA at tt) in the madix configuration.
+Every figure below comes from the whole `.ci/run` in a fresh clone of commit 39a9995, which ran `signoff run` on signoff/core.toml and signoff/madix.toml with every analog block drawn and simulated from its extraction. The worst value over the corners is given, at the corner named. Rows with 16 samples are taken under mismatch at the typical corner. "Extracted" means the six analog blocks as extracted netlists (capacitance only, fingers merged, shorted dummies left out) with estimated wire loads only on the routes between blocks and the test controller as its routed netlist. Both configurations simulate the same merged extractions. "Model" means the Verilog-A model with its parameters fitted at that corner or sample to the extracted circuit. Gain is read over 250 ns from 40 ns after the LO starts. The spectrum takes a four-point cubic through the simulator's own points, which reads the gain within 0.01 dB at maximum steps of 5, 10 and 20 ps (the design notes, Linear resampling of the spectrum). The gain bench runs at 5 ps and match at 3 ps. Hop, isolation, power-down, current and the model bench's transistor runs take 10 ps, test mode 15 ps, and channels, ripple and the start-up and wake-up windows 20 ps. Both configurations ended SIGNOFF PASS: core 7 of 7 rows and 2 of 2 faults, madix 33 of 33 rows and 4 of 4 faults. The faults check caught tail_unit_wrong_side (LVS) and swapped_hold_gate (lo_gate_swing 0.0093 V at ff_cold, every channel and corner outside its window) in the core configuration, and sink_reference_size (the model's iip3 -12.97 dBm at ss_cold), select_without_test (logic_bench 3,712 failed checks), startup_cut_on_en (powerdown_current 2.91 uA at tt) and nbias_caps_on_kick (wakeup 141.43 dB at ss_cold) in the madix configuration.
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
-| function_tt (channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 6.18 dB | tt | extracted | channels |
-| function | at least 0 dB | 5.59 dB | ss_hot | extracted | channels |
-| gain (channel 2) | at least 0 dB | 5.58 dB | ss_hot | extracted | gain |
-| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 11.41 dB | ff_cold | extracted | match |
+| function_tt (channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 6.13 dB | tt | extracted | channels |
+| function | at least 0 dB | 5.55 dB | ss_hot | extracted | channels |
+| gain (channel 2) | at least 0 dB | 5.56 dB | ss_hot | extracted | gain |
+| return_loss, 3.1 to 4.9 GHz | at least 10 dB | 11.40 dB | ff_cold | extracted | match |
 | core_return_loss (core configuration, drawn cells alone) | at least 10 dB | 11.39 dB | ff_cold | extracted | core_match |
 | lo_if_isolation | at least 40 dB | 71.4 dB | tt, 16 samples | extracted | isolation |
 | supply_current | at most 20 mA | 13.57 mA | tt | extracted | current |
-| iip3 (4,060 and 4,080 MHz, LO 3,960 MHz) | at least -10 dBm | 3.64 dBm | ss_cold | model, signoff sim at f0281b1 | model |
-| supply_rejection | at least 30 dB | 62.1 dB | tt, 16 samples | extracted | ripple |
-| test_prediction | at most 1.5 dB | 0.24 dB | ff_cold | extracted | testmode |
-| iip2 (stretch) | at least 30 dBm | 50.5 dBm | tt, 16 samples | model, signoff sim at f0281b1 | model |
+| iip3 (4,060 and 4,080 MHz, LO 3,960 MHz) | at least -10 dBm | 3.71 dBm | ss_cold | model | model |
+| supply_rejection | at least 30 dB | 61.9 dB | tt, 16 samples | extracted | ripple |
+| test_prediction | at most 1.5 dB | 0.22 dB | ss_cold | extracted | testmode |
+| iip2 (stretch) | at least 30 dBm | 50.4 dBm | tt, 16 samples | model | model |
 | noise_figure (stretch, estimate from .noise with the switches frozen) | at most 20 dB | 9.00 dB | ss_hot | extracted | noise |
 | startup (1 us and 100 us ramps) | at least 0 dB | 5.57 dB | ss_hot | extracted | startup |
 | stability (lowest phase margin of every loop) | at least 45 deg | 64.0 deg | ff_cold | extracted | stability |
-| model_agreement (channel-2 gain, model less transistors) | at most 1 dB | 0.023 dB | ss_hot | model against extracted | model |
+| model_agreement (channel-2 gain, model less transistors) | at most 1 dB | 0.010 dB | ss_hot | model against extracted | model |
 | logic_bench (failed checks, RTL and simulated netlist) | 0 | 0 | tt | RTL, netlist | logic_tb |
 | logic_reset (unknown outputs after power-up) | 0 | 0 | tt | RTL, netlist | logic_tb |
 | logic_route (violations after detailed routing) | 0 | 0 | tt | routed layout | logic_flow |
-| logic_slack_slow (5 % derate) | at least 0 ns | 0.409 ns | slow library, max RC | routed layout | logic_flow |
-| logic_slack_fast (5 % derate) | at least 0 ns | 0.143 ns | fast library, min RC | routed layout | logic_flow |
+| logic_slack_slow (5 % derate) | at least 0 ns | 0.371 ns | slow library, max RC | routed layout | logic_flow |
+| logic_slack_fast (5 % derate) | at least 0 ns | 0.135 ns | fast library, min RC | routed layout | logic_flow |
 | logic_gate_bench, logic_gate_reset (routed netlist in Icarus) | 0 | 0, 0 | tt | routed netlist | logic_flow |
-| gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 4.48 dB | ff_cold at 85 C, 1.62 V | extracted | gain |
+| gain_fast_hot_low (fast, low resistors, 85 C, 1.62 V) | at least 0 dB | 4.46 dB | ff_cold at 85 C, 1.62 V | extracted | gain |
 | return_loss_fast_hot_low | at least 10 dB | 11.99 dB | ff_cold at 85 C, 1.62 V | extracted | match |
-| test_prediction_held_out | at most 1.5 dB | 0.39 dB | ff_cold at 85 C, 1.62 V | extracted | testmode |
-| test_prediction_typical_temperatures | at most 1.5 dB | 0.12 dB | tt at -40 C | extracted | testmode |
-| test_prediction_mismatch | at most 1.5 dB | 0.35 dB | tt, 16 samples | extracted | testmode |
+| test_prediction_held_out | at most 1.5 dB | 0.45 dB | ff_cold at 85 C, 1.62 V | extracted | testmode |
+| test_prediction_typical_temperatures | at most 1.5 dB | 0.17 dB | tt at -40 C | extracted | testmode |
+| test_prediction_mismatch | at most 1.5 dB | 0.41 dB | tt, 16 samples | extracted | testmode |
 | powerdown_current (EN low, LO running) | at most 1 uA | 0.128 uA | tt | extracted | powerdown |
-| powerdown_current_hot | at most 10 uA | 0.699 uA | ff_cold at 85 C | extracted | powerdown |
+| powerdown_current_hot | at most 10 uA | 0.698 uA | ff_cold at 85 C | extracted | powerdown |
 | sleep_oxide (LO pair, EN low, LO running) | at most 1.98 V | 0.771 V | ss_cold | extracted | powerdown |
-| wakeup (gain 1 us after EN rises, against EN high throughout) | at most 0.5 dB | 0.00081 dB | ss_cold | extracted | wakeup |
+| wakeup (gain 1 us after EN rises, against EN high throughout) | at most 0.5 dB | 0.00116 dB | ff_cold | extracted | wakeup |
 | en_pulldown (EN high) | at most 20 uA | 14.34 uA | ff_cold | extracted | wakeup |
-| if_cm_ripple (IF pins' common mode at fLO and 2 fLO) | at most 15 mV | 8.4 mV | ff_cold | extracted | gain |
+| if_cm_ripple (IF pins' common mode at fLO and 2 fLO) | at most 15 mV | 8.5 mV | ff_cold | extracted | gain |
 | hop_settling (9.47 to 40 ns after a hop between channels 1 and 3) | at most -20 dB | -59.8 dB | ss_cold | extracted | hop |
 | lo_rf_isolation | at least 45 dB | 49.4 dB | tt, 16 samples | extracted | isolation |
 | rf_if_isolation | at least 46.3 dB | 55.0 dB | tt, 16 samples | extracted | isolation |
@@ -97,4 +97,4 @@ The last four run outside CI, and their results are recorded in the datasheet. `
 
 The project needs the sign-off command `signoff`, ngspice 45, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
-The whole `.ci/run` in a fresh clone of commit 2b7473c, with an empty HOME and `JOBS=4` beside the 64-sample `make mismatch` on the same 8 cores, passed in 4,199 s (70 minutes), its madix spec check taking 3,507 s and its faults 535 s. Its ngspice runs summed 13,599 s of analysis time (every "Total analysis time" in build/signoff/), against 22,387 s for a whole `make check` of commit 32faa66 on the same host, which is 0.61 of it and misses the project's aim of half. The whole `.ci/run` of commit 9ee4271, the same code with these docs, ran alone on the 8 cores and passed in 1,979 s (33 minutes), with 12,092 s of analysis time (0.54 of 32faa66's), but its unchanged benches ran about a sixth faster than in the 32faa66 run, so the two runs above are the like-for-like pair. The specification's aim of 30 minutes is missed by three minutes. Both misses are listed in `signoff/pending`, and the design notes, section Simulation time, give each bench's time and readings. Every ngspice run keeps to one thread, so each bench takes one core. The benches print their own CPU time as `cpu_s`, and ripple (16 samples of about 200 s), the model bench (4 corners and 16 samples) and the test-mode bench (23 runs) take the most.
+The whole `.ci/run` in a fresh clone of commit 39a9995, with an empty HOME and `JOBS=4`, passed in 1,032 s (17 minutes) on an 8-core host while a whole `make check` of commit 32faa66 with `JOBS=4` ran beside it. Its ngspice runs summed 3,029 s of analysis time (every "Total analysis time" in build/signoff/), against 7,284 s for the 32faa66 run, which is 0.42 of it. The 32faa66 run took 2,275 s (38 minutes) and ran its last 20 minutes alone on the host, so the ratio errs on the high side. The design notes, sections Simulation time and Simulation time, second pass, give each bench's time and readings. Every ngspice run keeps to one thread, so each bench takes one core. The benches print their own CPU time as `cpu_s`, and the model bench (4 corners and 16 samples), ripple (4 corners and 16 samples) and the test-mode bench (23 runs) take the most.
