@@ -44,8 +44,8 @@ def fine_deck(includes, name, state, start, stop, window):
     """The run through the window at 20 ps from the coarse run's last state. The lo and rf sources are delayed by
     minus start, so they carry on with the phase that they had there.
 
-    en stays high, but its flat corners are placed 2 and 1 ns ahead of the window, where a single run had its en
-    edge, so that both runs restart their step at the same breakpoints."""
+    en stays high, but its flat corners are placed 2 and 1 ns ahead of the window, so that both runs restart their
+    step at the same breakpoints before it."""
     corner = window - start - 2 * EDGE_S
     saved = " ".join(VECTORS)
     return (f"* {name} run at 20 ps from {start:g} s\n{includes}{SOURCES.format(flo=plan.LO_HZ[2], delay=-start)}"
