@@ -4,7 +4,7 @@ madix drawn core differential return loss with the lo pair driven at channel 2
 .include ../cells/if_buffer.spice
 
 vdd vdd 0 {vdd}
-.param flo=3.96e9 alo=0.447
+.param flo=3.96e9 alo=0.447 reference_ohm=100
 
 * lo, 0 dBm available from 50 ohm each side, into the schematic input stage and tail of the buffer
 vlop slop 0 dc 0 sin(0 {alo} {flo} 0 0 0)

@@ -5,7 +5,7 @@ madix differential input return loss with the lo at channel 2
 
 vdd vdd 0 {vdd}
 
-.param flo=3.96e9 alo=0.447 tdlo=0
+.param flo=3.96e9 alo=0.447 tdlo=0 reference_ohm=100
 .param testlevel=0 tsellevel=0 tpadforce=0 tpadseries=1e9
 
 .include common/return_tones.spice

@@ -8,7 +8,7 @@ xpair lo_gate_p lo_gate_n cml_p cml_n lo_tail VDD VSS lo_pair
 xif ifc_p ifc_n IF_P IF_N nbias VDD VSS if_buffer
 xbias vgb nbias awake awake_b VDD VSS bias
 xmux vgb vgb_n gate_n ifc_p ifc_n TPAD EN TEST TSEL hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_mux
-xctrl EN TEST TSEL awake awake_b hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b VDD VSS test_ctrl
+xctrl EN TEST TSEL VSS awake awake_b hold hold_b sel_rep sel_rep_b sel_cm sel_cm_b sel_rep_q sel_rep_q_b sel_cm_q sel_cm_q_b VDD VSS test_ctrl
 
 * estimated wire loads of the routes between blocks; every analog block carries its own extraction
 * rf pins: route from the pads to the coupling capacitors' bottom plates

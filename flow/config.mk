@@ -22,13 +22,13 @@ export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.4
 
 # every transistor of the controller costs the analog benches as much time as one of the mixer, whose
-# fingers are merged, so the decode is mapped onto the smallest inverter, nand2, nor2 and buffer alone. The
+# fingers are merged, so the decode is mapped onto the smallest inverter, nand2 and buffer alone. The
 # ports are not buffered, and placement is not timing driven, which had added buffers to the outputs.
 # The outputs drive a few switch gates of some 10 fF each.
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export ABC_AREA = 1
-KEEP_CELLS = inv_1 nand2_1 nor2_1 buf_1
+KEEP_CELLS = inv_1 nand2_1 buf_1
 PHYSICAL_CELLS = %fill_1 %fill_2 %fill_4 %fill_8 %tapvpwrvgnd_1 %decap_3 %decap_4 %decap_6 %decap_8 %decap_12 \
   %diode_2 %conb_1
 KIT_CELLS = $(shell sed -n 's/^ *cell *( *"\{0,1\}\(sky130_fd_sc_hd__[a-z0-9_]*\)"\{0,1\} *).*/\1/p' \

@@ -69,6 +69,7 @@ def picture(cell, png, width, height, key_x, key_y, swatch, text_room=0.0):
 
 picture("mixer_core", os.path.join(root, "doc", "plots", "core_layout.png"), 1200, 620, -9.0, 57.0, 2.0, 8.0)
 picture("lo_pair", os.path.join(root, "doc", "plots", "lo_pair_layout.png"), 900, 400, 14.5, 11.2, 0.6, 9.0)
+picture("mixer_core_iq", os.path.join(root, "doc", "plots", "core_iq_layout.png"), 1000, 760, None, None, 2.0, 30.0)
 for cell, width, height, swatch, room in (("lo_buffer", 1000, 700, 2.0, 30.0), ("if_buffer", 900, 600, 2.0, 30.0),
                                           ("bias", 1100, 420, 1.5, 25.0), ("test_mux", 1000, 460, 1.5, 25.0)):
     picture(cell, os.path.join(root, "doc", "plots", cell + "_layout.png"), width, height, None, None, swatch, room)

@@ -27,7 +27,9 @@ def lowest_gain(gains):
 
 
 def return_losses(time, source_p, pin_p, source_n, pin_n, tones_hz, start, stop, reference=100.0):
-    """{tone: differential return loss in dB}, from the two 50 ohm source voltages and the pin voltages."""
+    """{tone: differential return loss in dB}, from the source and pin voltages.
+    The current is read across the source resistors, which must be half the reference each, so a deck sets its
+    reference with them and the figure is against twice their value."""
     half = reference / 2
     sp, vp, sn, vn = (phasors(time, wave, tones_hz, start, stop) for wave in (source_p, pin_p, source_n, pin_n))
     losses = {}

@@ -9,8 +9,8 @@ TESTBENCH = ROOT / "tb" / "test_ctrl_tb.sv"
 RTL = ROOT / "rtl" / "test_ctrl.sv"
 TOP = "test_ctrl_tb"
 
-# every ordered pair of the 64 input vectors (en, test and tsel each at 0, 1, x and z), both ends checked
-CHECKS = 2 * 64 * 64
+# every ordered pair of the 256 input vectors (en, test, tsel and qsel each at 0, 1, x and z), both ends checked
+CHECKS = 2 * 256 * 256
 
 # the testbench ends after a fixed number of vectors; this only catches a simulator that hangs
 HANG_LIMIT_S = 600

@@ -5,8 +5,9 @@ from pathlib import Path
 from tb.icarus import run_testbench
 
 SUBCKT = "test_ctrl"
-PORTS = ["en", "test", "tsel", "awake", "awake_b", "hold", "hold_b", "sel_rep", "sel_rep_b", "sel_cm", "sel_cm_b"]
-INPUTS = ["en", "test", "tsel"]
+PORTS = ["en", "test", "tsel", "qsel", "awake", "awake_b", "hold", "hold_b", "sel_rep", "sel_rep_b", "sel_cm", "sel_cm_b",
+         "sel_rep_q", "sel_rep_q_b", "sel_cm_q", "sel_cm_q_b"]
+INPUTS = ["en", "test", "tsel", "qsel"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"

@@ -5,6 +5,7 @@ import pytest
 
 from madix import measure, plan, post
 from madix.errors import MeasurementError
+from rawfiles import write_raw
 
 LO_HZ = plan.LO_HZ[2]
 START = plan.SETTLE_S
@@ -61,10 +62,10 @@ def test_missing_rf_tone_fails():
         measure.conversion_gains(time, numpy.zeros_like(time), intermediate, LO_HZ, plan.IF_TONES_HZ, START, STOP)
 
 
-def reflected(time, load_ohm, tones):
-    """Pin and source voltages of two 50 ohm sources in antiphase driving a resistive load of load_ohm a side."""
+def reflected(time, load_ohm, tones, source_ohm=50.0):
+    """Pin and source voltages of two sources of source_ohm in antiphase driving a resistive load of load_ohm a side."""
     source = sum(numpy.cos(2 * math.pi * tone * time + 0.3 * index) for index, tone in enumerate(tones)) * 1e-3
-    pin = source * load_ohm / (load_ohm + 50)
+    pin = source * load_ohm / (load_ohm + source_ohm)
     return source, pin, -source, -pin
 
 
@@ -76,6 +77,32 @@ def test_known_return_loss(load_ohm):
     # 25 or 100 ohm against 50 gives a reflection of 1/3 either way
     for loss in losses.values():
         assert loss == pytest.approx(-20 * math.log10(1 / 3), abs=0.05)
+
+
+@pytest.mark.parametrize("load_ohm", [50.0, 200.0])
+def test_known_return_loss_in_200_ohm(load_ohm):
+    tones = plan.MATCH_TONES_HZ[:4]
+    time = numpy.linspace(0, 80e-9, 26667)
+    waves = reflected(time, load_ohm, tones, source_ohm=100.0)
+    losses = measure.return_losses(time, *waves, tones, 30e-9, 80e-9, reference=200.0)
+    for loss in losses.values():
+        assert loss == pytest.approx(-20 * math.log10(1 / 3), abs=0.05)
+
+
+def match_folder(folder, load_ohm, source_ohm):
+    time = numpy.linspace(0, 80e-9, 26667)
+    source_p, pin_p, source_n, pin_n = reflected(time, load_ohm, plan.MATCH_TONES_HZ, source_ohm)
+    write_raw(folder / "match.raw", time, {"v(srfp)": source_p, "v(srfn)": source_n, "v(rfp)": pin_p, "v(rfn)": pin_n})
+    (folder / "run.log").write_text("Total analysis time (seconds) = 2\n")
+    return folder
+
+
+def test_post_match_reads_in_the_reference_of_its_sources(monkeypatch, tmp_path, capsys):
+    # 150 ohm a side from 100 ohm sources is 300 ohm in 200 ohm, a reflection of 1/5
+    monkeypatch.setenv("SIGNOFF_DIR", str(match_folder(tmp_path, 150.0, 100.0)))
+    post.main(["match"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["rl_min_db"]) == pytest.approx(-20 * math.log10(1 / 5), abs=0.05)
 
 
 def test_matched_load_has_no_finite_return_loss():

@@ -12,5 +12,6 @@ brfp srfp 0 v=1m*(
 + sin(2.965663465e+10*time+73.878098) + sin(3.003362577e+10*time+79.451892) + sin(3.041061689e+10*time+85.228368) +
 + sin(3.078760801e+10*time+91.207529))
 brfn srfn 0 v=-v(srfp)
-rrfp srfp rfp 50
-rrfn srfn rfn 50
+* sources, half the reference a side
+rrfp srfp rfp {reference_ohm/2}
+rrfn srfn rfn {reference_ohm/2}
