@@ -78,7 +78,7 @@ mismatch: model extract
 	$(PYTHON) doc/sweeps.py --config $(CONFIG) --sim-status $$status --plot doc/plots/mismatch.png mismatch build/mismatch --samples $(SAMPLES)
 
 # drawn blocks: gds from the layout scripts, then Magic's extraction with each transistor's fingers merged
-DRAWN = mixer_core mixer_core_iq lo_pair lo_buffer if_buffer bias test_mux
+DRAWN = mixer_core mixer_core_iq lo_pair lo_buffer if_buffer if_buffer_iq bias test_mux test_mux_iq pulldowns
 LAYOUTS = core lo_buffer if_buffer bias test_mux
 layout:
 	@for script in $(LAYOUTS); do $(PYTHON) layout/$$script.py || exit 1; done

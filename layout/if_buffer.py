@@ -1,11 +1,12 @@
-# if_buffer, written to build/gds; units are um on the 5 nm grid
+# if_buffer and if_buffer_iq, written to build/gds; units are um on the 5 nm grid
 from devices import P, Cell, ring, mos_row, mim, abba, write
 
 SINK_FINGERS = 40   # fingers of each sink, 4 um each
 
 
-def if_buffer(ly):
-    c = Cell(ly, "if_buffer")
+def if_buffer(ly, name="if_buffer", filter_side=16.0):
+    """The buffer with square core drain caps of filter_side (16 um for 0.5 pF)."""
+    c = Cell(ly, name)
 
     # sinks: both sinks in one row, finger pairs ABBA about x = 0, so the two if currents track
     lsink = 0.5
@@ -50,8 +51,9 @@ def if_buffer(ly):
     # supplies: vdd and vss on met3 sheets over the rows, fed through via2 all along the tracks
     c.box("m3", -24.5, y0 + 2.2, 24.5, y0 + 4.9)
     c.cuts("via2", fa - 0.3, y0 + 2.2, fb + 0.3, y0 + 3.85, 0.2, 0.2, 0.09)
-    c.box("m3", -2.0, y0 + 4.9, 2.0, 29.2)
-    c.pin("m3", "vdd", -2.0, 28.2, 2.0, 29.2)
+    top = y0 + 6.7 + filter_side + 0.5
+    c.box("m3", -2.0, y0 + 4.9, 2.0, top)
+    c.pin("m3", "vdd", -2.0, top - 1.0, 2.0, top)
     c.box("m3", -37.91, -1.71, 37.91, 1.2)
     c.cuts("via2", xa, 0.15, xb, 1.2, 0.2, 0.2, 0.09)
     ring(c, -37.5, -1.3, 37.5, y0 + 6.2, m1="lrbt")
@@ -78,7 +80,7 @@ def if_buffer(ly):
         c.box("m1", min(x1, s * 24.0), yb, max(x2, s * 24.0), yb + 0.43)
         c.box("m1", x1, y0 + 3.0, x2, yb + 0.43)
         c.stack(x1, y0 + 3.0, x2, y0 + 3.93, "m1", "m4")
-        cap = mim(c, -36.0 if s < 0 else 20.0, y0 + 6.7, 16.0, 16.0)
+        cap = mim(c, -36.0 if s < 0 else 36.0 - filter_side, y0 + 6.7, filter_side, filter_side)
         c.box("m3", cap[0] - 0.5, cap[1] - 0.5, cap[2] + 0.5, cap[3] + 0.5)
         c.stack(cap[0] - 0.5, y0 + 6.2, cap[2] + 0.5, y0 + 6.61, "m1", "m3")
         c.box("m4", x1, y0 + 3.0, x2, cap[1] + 1.0)
@@ -87,5 +89,9 @@ def if_buffer(ly):
     return c
 
 
+def if_buffer_iq(ly):
+    return if_buffer(ly, "if_buffer_iq", 11.3)
+
+
 if __name__ == "__main__":
-    write(if_buffer)
+    write(if_buffer, if_buffer_iq)

@@ -1,6 +1,6 @@
 """Writes the project's extracted netlist of a drawn cell from Magic's: the gate fingers of each transistor are
 merged into one instance with nf, a dummy whose four terminals are all on one net is left out, and every other
-line, capacitors among them, is kept as Magic wrote it.
+line, capacitors among them, is kept as Magic wrote it. A cell of passives alone (the pull-downs) is kept whole.
 
 python3 layout/merge_fingers.py build/extracted/mixer_core.spice build/merged/mixer_core.spice
 """
@@ -65,7 +65,7 @@ def merge(text):
         raise NetlistError("the netlist holds no complete subcircuit")
 
     # fingers that share gate, bulk, model, length and the pair of channel nets are one transistor
-    groups, order, kept = {}, [], []
+    groups, order, kept, dummies = {}, [], [], 0
     for line in lines[header + 1:footer]:
         fields = line.split()
         device = parse_mosfet(fields) if fields and fields[0][0].lower() == "x" else None
@@ -77,6 +77,7 @@ def merge(text):
         # junctions or its oxide, so it carries no current and loads no net; the schematic has no such device,
         # and simulating it cost a quarter of the analog transistors' evaluations in every bench
         if len({drain, gate, source, bulk}) == 1:
+            dummies += 1
             continue
         key = (model, gate, bulk, frozenset((drain, source)), parameters["l"])
         if key not in groups:
@@ -90,7 +91,7 @@ def merge(text):
         group["as"] += parameters["ad" if flipped else "as"]
         group["pd"] += parameters["ps" if flipped else "pd"]
         group["ps"] += parameters["pd" if flipped else "ps"]
-    if not order:
+    if dummies and not order:
         raise NetlistError("the subcircuit holds no transistor that is not a shorted dummy")
 
     merged = []

@@ -1,4 +1,4 @@
-# test_mux, written to build/gds; units are um on the 5 nm grid
+# test_mux, test_mux_iq and pulldowns, written to build/gds; units are um on the 5 nm grid
 from devices import P, Cell, ring, mos_row, res_array, abba, write
 
 CHANNEL = ["vgb", "vgb_n", "gate_n", "rep_d", "tpad", "cm", "rep_s", "ifc_p", "ifc_n"]
@@ -47,8 +47,37 @@ def gate_tap(c, x, xa, xb, W, r):
     return y1, y2
 
 
-def test_mux(ly):
-    c = Cell(ly, "test_mux")
+def pull_downs(c, x0, yc, strings):
+    """Input pull-downs to vss in a resistor ring whose inner bottom edge is 9.1 um below yc, each a meander of
+    count series units of 0.35 x 12.5 um at a 1 um pitch from x0, its input pinned on met2 at the ring's bottom.
+    strings: [(input net, count)], each count even so that the last unit ends at the bottom."""
+    y_ring = yc - 9.1
+    order = [net for net, count in strings for _ in range(count)]
+    pulls = res_array(c, x0, yc, 1.0, 0.35, 12.5, order)
+    first = 0
+    for net, count in strings:
+        units = pulls[first:first + count]
+        first += count
+
+        # the joints between units are no schematic nets, so each takes its input's name and its place (test_1)
+        for j in range(count - 1):
+            a, b = units[j], units[j + 1]
+            pad, pad2 = (a[3], b[3]) if j % 2 == 0 else (a[2], b[2])
+            c.box("m1", pad[0], pad[1], pad2[2], pad[3])
+            c.label("m1", f"{net}_{j + 1}", (pad[2] + pad2[0]) / 2, (pad[1] + pad[3]) / 2)
+
+        xc, _, bot, _ = units[0]
+        c.box("m1", xc - 0.2, bot[1], xc + 0.2, bot[1] + 0.6)
+        c.stack(xc - 0.2, bot[1], xc + 0.2, bot[1] + 0.6, "m1", "m2")
+        c.box("m2", xc - 0.2, y_ring - 0.41, xc + 0.2, bot[1] + 0.6)
+        c.pin("m2", net, xc - 0.2, y_ring - 0.41, xc + 0.2, y_ring + 0.09)
+        bot = units[-1][2]
+        c.box("m1", bot[0], y_ring, bot[2], bot[3])   # last unit to vss
+
+
+def test_mux(ly, name="test_mux", with_pull_downs=True):
+    """The mux, with the pull-downs of en, test and tsel unless with_pull_downs is false."""
+    c = Cell(ly, name)
     taps = {}   # channel net: riser x
 
     def riser_x(net, x):
@@ -128,38 +157,24 @@ def test_mux(ly):
             c.pin("m3", net, x - 0.25, TOP - 0.5, x + 0.25, TOP)
             pinned.add(net)
 
-    # resistors in one p ring
+    # resistors in one p ring; without the pull-downs the rest moves left into their place
     yc = -22.0
-    xr = 75.2
+    dx = 0.0 if with_pull_downs else 29.5
+    xr = 75.2 - dx
 
-    # input pull-downs, series units of 12.5 um laid out as a meander
-    # the joints between units are no schematic nets, so each takes its input's name and its place (test_1)
-    pulls = res_array(c, 1.2, yc, 1.0, 0.35, 12.5, ["test"] * 8 + ["tsel"] * 8 + ["en"] * 12)
-    for net, first, count in (("test", 0, 8), ("tsel", 8, 8), ("en", 16, 12)):
-        units = pulls[first:first + count]
-        for j in range(count - 1):
-            a, b = units[j], units[j + 1]
-            pad, pad2 = (a[3], b[3]) if j % 2 == 0 else (a[2], b[2])
-            c.box("m1", pad[0], pad[1], pad2[2], pad[3])
-            c.label("m1", f"{net}_{j + 1}", (pad[2] + pad2[0]) / 2, (pad[1] + pad[3]) / 2)
-        xc, _, bot, _ = units[0]
-        c.box("m1", xc - 0.2, bot[1], xc + 0.2, bot[1] + 0.6)
-        c.stack(xc - 0.2, bot[1], xc + 0.2, bot[1] + 0.6, "m1", "m2")
-        c.box("m2", xc - 0.2, -31.51, xc + 0.2, bot[1] + 0.6)
-        c.pin("m2", net, xc - 0.2, -31.51, xc + 0.2, -31.01)
-        bot = units[-1][2]
-        c.box("m1", bot[0], -31.1, bot[2], bot[3])   # last unit to vss
+    if with_pull_downs:
+        pull_downs(c, 1.2, yc, (("test", 8), ("tsel", 8), ("en", 12)))
 
     # replica tail: the quad's tail unit twice with a dummy at each end, so it tracks the quad's tails
-    tails = res_array(c, 31.0, yc, 2.0, 1.41, 11.8, [None, "rep_s", "rep_s", None])
+    tails = res_array(c, 31.0 - dx, yc, 2.0, 1.41, 11.8, [None, "rep_s", "rep_s", None])
     top = tails[1][3]
     c.box("m1", top[0], top[1], tails[2][3][2], top[3])
-    rise(c, riser_x("rep_s", 34.0), "rep_s", top[1] + 0.8)
+    rise(c, riser_x("rep_s", 34.0 - dx), "rep_s", top[1] + 0.8)
     for xc, net, bot, _ in tails:
         c.box("m1", bot[0], -31.1, bot[2], bot[3])
 
     # cm sense: p and n strings interleaved ABBA with a dummy at each end, so both sides see one gradient
-    sense = res_array(c, 39.8, yc, 2.0, 1.41, 11.0, [None] + abba(16, "p", "n") + [None])
+    sense = res_array(c, 39.8 - dx, yc, 2.0, 1.41, 11.0, [None] + abba(16, "p", "n") + [None])
     for side in "pn":
         names = [f"ifc_{side}"] + [f"sn{side}{k}" for k in range(1, 8)] + ["cm"]
         units = [u for u in sense if u[1] == side]
@@ -184,7 +199,7 @@ def test_mux(ly):
     ring(c, 0.0, -31.1, xr, -12.9, m1="lrbt")
     c.box("psdm", -0.535, -31.635, xr + 0.535, -12.365)
     c.box("m1", 0.59, -12.49, 1.0, -1.3)   # the nfet ring to the resistor ring
-    c.pin("m1", "vss", 36.0, -31.51, 38.0, -31.1)
+    c.pin("m1", "vss", 36.0 - dx, -31.51, 38.0 - dx, -31.1)
 
     # channel tracks: the gate bias nets out on the left edge, the pad and the core drains on the right
     for net in CHANNEL:
@@ -203,5 +218,21 @@ def test_mux(ly):
     return c
 
 
+def test_mux_iq(ly):
+    return test_mux(ly, "test_mux_iq", with_pull_downs=False)
+
+
+def pulldowns(ly):
+    c = Cell(ly, "pulldowns")
+    strings = (("en", 12), ("test", 8), ("tsel", 8), ("qsel", 8))
+    units = sum(count for net, count in strings)
+    xr = 1.2 + (units - 1) * 1.0 + 1.2
+    pull_downs(c, 1.2, 9.1, strings)
+    ring(c, 0.0, 0.0, xr, 18.2, m1="lrbt")
+    c.box("psdm", -0.535, -0.535, xr + 0.535, 18.735)
+    c.pin("m1", "vss", xr / 2 - 1.0, -0.41, xr / 2 + 1.0, 0.0)
+    return c
+
+
 if __name__ == "__main__":
-    write(test_mux)
+    write(test_mux, test_mux_iq, pulldowns)

@@ -49,6 +49,20 @@ def test_cell_of_shorted_dummies_alone_is_refused():
         merge_fingers.merge(only)
 
 
+RESISTORS = """* cell, extracted by Magic
+.subckt cell a vss
+X0 a a_1 vss sky130_fd_pr__res_high_po_0p35 l=12.5
+X1 a_1 vss vss sky130_fd_pr__res_high_po_0p35 l=12.5
+Cw0 a vss 6.4e-16
+.ends cell
+"""
+
+
+def test_cell_of_passives_alone_is_kept_whole():
+    merged = merge_fingers.merge(RESISTORS)
+    assert merged.splitlines()[1:] == RESISTORS.splitlines()
+
+
 @pytest.mark.parametrize("text", ["1.2.3", "k", "1x", ""])
 def test_bad_number_is_refused(text):
     with pytest.raises(merge_fingers.NetlistError):

@@ -110,7 +110,7 @@ def test_probe_goes_between_the_gate_and_its_net():
 
 # the drawn cells' merged extractions, built by make extract before the tests run
 MERGED = Path(__file__).resolve().parent.parent / "build" / "merged"
-DRAWN = ("mixer_core", "lo_pair", "lo_buffer", "if_buffer", "bias", "test_mux")
+DRAWN = ("mixer_core", "lo_pair", "lo_buffer", "if_buffer", "if_buffer_iq", "bias", "test_mux", "test_mux_iq", "pulldowns")
 
 
 @pytest.mark.parametrize("cell", sorted({cut.cell for cut in BREAKS}))
