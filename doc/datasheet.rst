@@ -765,7 +765,7 @@ Compression and headroom. The sweep's top level is -15 dBm a tone, where the IF 
 Test controller
 ---------------
 
-``rtl/test_ctrl.sv`` buffers EN to the analog blocks and decodes TEST and TSEL. Every select and hold is gated by EN and TEST, so in power-down and in normal mode no output depends on TSEL, and in power-down none depends on TEST either.
+``rtl/test_ctrl.sv`` buffers EN to the analog blocks and decodes TEST, TSEL and QSEL. Every select and hold is gated by EN and TEST, so in power-down and in normal mode no output depends on TSEL or QSEL, and in power-down none depends on TEST either. QSEL picks the path of madix_iq whose selects reach TPAD, so in test mode exactly one path's selects are on. madix ties QSEL low inside, which leaves its I-path selects as they were and its Q-path outputs unused.
 
 .. list-table::
    :header-rows: 1
@@ -778,15 +778,21 @@ Test controller
      - the power-down switches in bias and lo_buffer
    * - hold, hold_b
      - EN and TEST, and its complement
-     - the LO buffer tail and the gate_n hold switches
+     - the LO buffer tail and the gate_n hold switches of both paths
    * - sel_rep, sel_rep_b
-     - EN and TEST and not TSEL
-     - the transmission gate from the test replica to TPAD
+     - EN and TEST and not QSEL and not TSEL
+     - the transmission gate from the I path's test replica to TPAD
    * - sel_cm, sel_cm_b
-     - EN and TEST and TSEL
-     - the transmission gate from the IF common-mode sense to TPAD
+     - EN and TEST and not QSEL and TSEL
+     - the transmission gate from the I path's IF common-mode sense to TPAD
+   * - sel_rep_q, sel_rep_q_b
+     - EN and TEST and QSEL and not TSEL
+     - the Q path's replica gate (madix_iq)
+   * - sel_cm_q, sel_cm_q_b
+     - EN and TEST and QSEL and TSEL
+     - the Q path's common-mode gate (madix_iq)
 
-The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST and TSEL each at 0, 1, x and z, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Every transistor of the controller costs the analog benches about as much simulation time as one of the mixer, so synthesis maps the decode onto inv_1, nand2_1, nor2_1 and buf_1 alone. The ports are not buffered and placement is not timing driven, because the outputs drive only a few switch gates. The routed netlist holds the 11 cells below, with 38 transistors in all.
+The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and the netlist that the analog benches simulate against its own reference model over every pair of input vectors, with EN, TEST, TSEL and QSEL each at 0, 1, x and z (131,072 checks), checks that exactly one select is on in test mode and none otherwise, and checks that no output is unknown after power-up with EN low or with TEST low. ``flow/run.py`` takes the RTL through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 10 ns virtual clock with 2 ns port budgets and a 5 % derate, times the routed design one corner at a time, runs the testbench on the routed netlist with the kit's cell models, and checks that ``cells/test_ctrl.spice`` is the routed netlist. Every transistor of the controller costs the analog benches about as much simulation time as one of the mixer, so synthesis maps the decode onto inv_1, nand2_1 and buf_1 alone. With nor2_1 allowed as well the flow gave 80 transistors, because each nor2_1 output needed a buffer. The ports are not buffered and placement is not timing driven, because the outputs drive only a few switch gates. The routed netlist holds the 18 cells below, with 52 transistors in all.
 
 .. list-table::
    :header-rows: 1
@@ -796,23 +802,19 @@ The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and 
      - Transistors
      - Drives
    * - sky130_fd_sc_hd__inv_1
-     - 3
-     - 6
-     - awake_b, hold, and the complement of TSEL inside the decode
+     - 10
+     - 20
+     - awake_b, hold, the four selects, the complements of QSEL and TSEL, and the two path enables inside the decode
    * - sky130_fd_sc_hd__nand2_1
-     - 3
-     - 12
-     - hold_b, sel_rep_b and sel_cm_b
-   * - sky130_fd_sc_hd__nor2_1
-     - 2
-     - 8
-     - sel_rep and sel_cm, each through a buf_1
+     - 7
+     - 28
+     - hold_b, the four select complements, and the complements of the two path enables
    * - sky130_fd_sc_hd__buf_1
-     - 3
-     - 12
-     - awake from EN, and sel_rep and sel_cm, where the flow's repair of slew and load capacitance placed a buffer after each nor2_1
+     - 1
+     - 4
+     - awake from EN
 
-Figures of the CI run at 39a9995: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.371 ns at the slow corner and 0.135 ns at the fast corner.
+Figures of ``make logic`` at 78344c3: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.371 ns at the slow corner and 0.135 ns at the fast corner. The CI run at 39a9995 read the same slacks with the controller of 11 cells and 38 transistors that had no QSEL.
 
 Sweeps outside CI
 -----------------
@@ -935,5 +937,5 @@ Blocks
      - test replica of one sixth of a half (16/0.15 um over two tail units), IF common-mode sense resistors of eight load units a side, two transmission gates to TPAD, the gate_n hold switch and the switch that grounds the gate_n bias resistor in hold, pull-downs on EN (about 140 kohm), TEST and TSEL
      - no current in normal mode
    * - test_ctrl
-     - buffer of EN and decode of TEST and TSEL (``rtl/test_ctrl.sv``) in 11 sky130_fd_sc_hd cells (38 transistors), written into ``cells/test_ctrl.spice`` from the routed netlist by ``flow/spice.py``
+     - buffer of EN and decode of TEST, TSEL and QSEL (``rtl/test_ctrl.sv``) in 18 sky130_fd_sc_hd cells (52 transistors), written into ``cells/test_ctrl.spice`` from the routed netlist by ``flow/spice.py``
      - normal mode whenever EN is high and TEST is low
