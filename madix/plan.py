@@ -41,3 +41,8 @@ WAKEUP_SETTLE_S = 100e-9
 WAKEUP_COARSE_STEP_S = 100e-12
 WAKEUP_COARSE_TRTOL = 200
 WAKEUP_LEAD_S = 3e-9
+
+# madix_iq: image rejection and lo-to-if isolation from one window, every tone on its 20 MHz grid
+IQ_SETTLE_S = 100e-9
+IQ_WINDOW_S = 50e-9
+IQ_IF_TONES_HZ = (20e6, 60e6, 140e6, 200e6, 260e6)

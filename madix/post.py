@@ -24,9 +24,9 @@ def run_folder():
     return Path(folder)
 
 
-def gain_window(path, lo_hz, start=plan.SETTLE_S):
-    waves = read(path, ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
-    gains = conversion_gains(waves["time"], differential(waves, "v(rfp)", "v(rfn)"), differential(waves, "v(ifp)", "v(ifn)"),
+def gain_window(path, lo_hz, start=plan.SETTLE_S, outputs=("v(ifp)", "v(ifn)")):
+    waves = read(path, ["time", *outputs, "v(rfp)", "v(rfn)"])
+    gains = conversion_gains(waves["time"], differential(waves, "v(rfp)", "v(rfn)"), differential(waves, *outputs),
                              lo_hz, plan.IF_TONES_HZ, start, start + plan.WINDOW_S)
     return lowest_gain(gains)[1]
 
