@@ -816,6 +816,99 @@ The testbench (``tb/test_ctrl_tb.sv``, run by ``tb/run.py``) checks the RTL and 
 
 Figures of ``make logic`` at 78344c3: no failed check and no unknown output on the RTL, the netlist or the routed netlist, no routing violation, and a worst slack of 0.371 ns at the slow corner and 0.135 ns at the fast corner. The CI run at 39a9995 read the same slacks with the controller of 11 cells and 38 transistors that had no QSEL.
 
+I/Q down-converter (madix_iq)
+-----------------------------
+
+madix_iq places two matched madix paths on one pair of RF pins, with the Q path driven by the quadrature LO. Each path runs at twice madix's impedance (mixer_core_iq: six tail units, 24 um switches in six 4 um fingers, five load units, 4 pF of RF coupling, half the LO coupling, twice the gate-bias resistance), so the pair presents madix's 100 ohm differential and each path keeps madix's gain and current density. Each path has its own lo_buffer, lo_pair, if_buffer_iq (the drain filter halved to 0.25 pF) and test_mux_iq (test_mux without pull-downs). bias, test_ctrl and pulldowns (EN, TEST, TSEL and QSEL) are shared. The Q path takes both its RF and its LO with swapped polarity, which keeps its output sign and lets the drawn macro mirror it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RF_P, RF_N
+     - input
+     - shared RF input, 100 ohm differential for the pair, AC-coupled inside
+   * - LOI_P, LOI_N, LOQ_P, LOQ_N
+     - input
+     - I and Q LO, each 0 dBm available from 50 ohm a side, the Q LO lagging the I LO by 90 degrees
+   * - IFI_P, IFI_N, IFQ_P, IFQ_N
+     - output
+     - I and Q baseband, each into 2 pF and 10 kohm differential
+   * - EN, TEST, TSEL, TPAD
+     - as madix
+     - one pull-down each, drawn once in pulldowns
+   * - QSEL
+     - input
+     - test path, low I and high Q, pulled down inside by about 100 kohm
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+Sideband. For an RF tone at f_LO + f_IF the IF phase is the RF phase less the LO phase, so with the Q LO lagging the wanted Q output leads I by 90 degrees and the wanted tone sits at -f_IF in I + jQ. The phase error is θ = phase(Q) - phase(I) - 90 degrees, g is the Q-to-I gain ratio, and the image rejection ratio is IRR = (1 + 2g cos θ + g²)/(1 - 2g cos θ + g²). A pair read with the opposite convention gives the same magnitude with a negative sign, which is how the fault q_outputs_swapped is caught.
+
+Every value below comes from the whole ``.ci/run`` in a fresh clone of commit bae84f9 (signoff/madix_iq.toml, SIGNOFF PASS, 8 of 8 rows and 1 of 1 fault), with every block simulated from its merged extraction and estimated wire loads on the routes between blocks (45 fF on each RF pin for the route to both cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - Conversion gain, each path, channels 1 to 3 (dB)
+     - at least 0
+     - 6.10
+     - 6.70
+     - 5.40
+     - 6.77
+     - iq_function
+   * - Channel-2 gain imbalance Q less I (dB), printed only
+     -
+     - -0.003
+     - -0.006
+     - -0.007
+     - -0.002
+     - iq_function
+   * - Channel-2 phase error (degrees), printed only
+     -
+     - 0.022
+     - 0.063
+     - 0.024
+     - 0.024
+     - iq_function
+   * - Shared-port return loss, 3.1 to 4.9 GHz, both LOs running (dB)
+     - at least 10
+     - 11.39
+     - 11.39
+     - 10.85
+     - 10.70
+     - iq_match
+   * - Test-mode prediction error, worse path (dB)
+     - at most 1.5
+     - 0.11
+     - 0.20
+     - 0.37
+     - 0.18
+     - iq_testmode
+   * - EN pull-down current with EN high (uA)
+     - at most 20
+     - 11.19
+     - 9.40
+     - 8.87
+     - 14.34
+     - iq_enable
+
+At the corners the two paths are one netlist, so the imbalance and the phase error above are numerical residues. Under mismatch (16 fixed-seed samples at tt, iq_isolation, tones at 20, 60, 140, 200 and 260 MHz above the LO, 100 ns settling and a 50 ns window) the image rejection reads 46.96 to 70.30 dB (row iq_image_rejection, at least 30 dB, worst at sample 9) and the worse path's LO-to-IF isolation 72.05 to 81.40 dB (row iq_lo_if_isolation, at least 40 dB). At tt both paths draw 23.05 mA with both LOs running (row iq_supply_current, at most 24 mA), most of it in the two full-size LO buffers, and 0.129 uA with EN low (row iq_powerdown_current, at most 2 uA). The drawn mixer_core_iq alone reads 10.90 dB of return loss into 200 ohm at ff_cold (core_iq_return_loss in the core configuration). The shared port is the thinnest row at 0.70 dB of margin, with the bottom-plate capacitance of the RF coupling and the source-node wiring as its limits (the design notes, Shared RF port of madix_iq).
+
+Test mode works as in madix, with QSEL choosing the path whose replica and common-mode sense reach TPAD. The formula is madix's, with its own constants fitted to both paths of madix_iq (``python3 -m madix.fit_testmode --design madix_iq``, written into ``madix/testmode_iq_constants.py``): offset 15.0113 dB, temperature coefficient -0.702881 on 20 log10(T / 300.15 K) and supply slope 1.74993 dB/V. No constant is trimmed per part. The fit ran on the schematics of the new cells, whose gain read about 0.2 dB above the drawn ones, which is most of the error in the table above.
+
+The Verilog-A model is a single path. A system simulation takes madix_iq as two instances of the model, each with twice madix's input resistance, on one RF port, one of them driven by the lagging LO.
+
 Sweeps outside CI
 -----------------
 

@@ -380,3 +380,16 @@ A whole ``make check`` of commit 32faa66 and a whole ``.ci/run`` of commit 39a99
 Capacitance on the start-up kick
 --------------------------------
 No planted fault reached the wakeup row, and its run with EN high throughout now passes through the same coarse part and restart as the run under test, so a slow wake-up would have been seen only through the woken window. The fault nbias_caps_on_kick lands the strap of the nbias decoupling MIMs (2 pF) on the kick spine beside it. The start-up pull-up charges kick at only 1 to 3 uA, so xsu3 starts pulling pgate down late, and in probe decks on the bench's coarse deck the core came up about 0.8 us after EN at tt and 1.6 us after it at ss_cold. The woken window at ss_cold then falls before the bias is up, and the row reads 141 dB against at most 0.5 dB, while tt reads 0.001 dB (``signoff sim`` of a patched copy). Kick must carry nothing beyond its own wiring.
+
+Shared RF port of madix_iq
+--------------------------
+The first madix_iq runs simulated the new cells as schematics and read the shared port's return loss at 13.48 dB at ff_cold. With the drawn mixer_core_iq and its merged extraction the same bench read 10.70 dB there (``signoff sim signoff/madix_iq.toml iq_match --corner ff_cold`` at bae84f9), worst at 4,900 MHz, close to the 10.5 to 10.8 dB that the plan expected. The drawn core alone into 200 ohm reads 10.90 dB at ff_cold (core_iq_return_loss), against 13.33 dB as a schematic. In scratch copies of the core bench, removing the extracted bottom-plate capacitance of the RF coupling capacitors (35 fF a side) raised it to 12.15 dB and removing the source nodes' wiring capacitance raised it to 11.95 dB, so those two are what the drawn macro's RF route must not add to.
+
+Test-mode constants of madix_iq
+-------------------------------
+The two test readings of a madix_iq path equal madix's (239.37 uA and 1.4369 V at tt), but its gain does not, and with madix's constants the I path of the first schematic runs read 0.256 dB off at tt. ``python3 -m madix.fit_testmode --design madix_iq`` fits the same formula to both paths at the four corners at both supply ends and at the crossings of crossings/madix_iq.toml, and writes madix/testmode_iq_constants.py (15.0113, -0.702881, 1.74993). Both paths' 20 fitted points are within 0.191 dB and ten held-out points within 0.673 dB, the worst at fast transistors with high passives and 85 C. The fit ran on the schematics of the new cells, whose gain read about 0.2 dB above the drawn ones, so the CI run at bae84f9 with every cell drawn reads 0.11, 0.20, 0.37 and 0.18 dB at tt, ss_cold, ss_hot and ff_cold. A refit on the drawn cells was not run.
+
+Analysis time after a reset
+---------------------------
+ngspice clears its analysis-time count at ``reset``, so a deck that runs several analyses with ``reset`` between them and prints ``rusage time`` once at the end logs only the last one. The madix_iq decks print it after every analysis. madix's channels and test-mode decks print it once, as they did at 32faa66, so the sums of both commits leave out the same runs (the first two channels, and the test-mode operating points), and the comparison between them holds.
+

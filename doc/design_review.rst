@@ -278,3 +278,48 @@ The landing of the simulation-time work at commit b249c91 was read as decks, mea
      - No planted fault reached the wakeup row, and its reference run with EN high goes through the same coarse part and restart as the run under test, so a slow wake-up would be seen only through the woken window.
      - The fault nbias_caps_on_kick lands the nbias decoupling strap on the start-up's kick spine in the bias layout, which delays the wake-up. It is aimed at the wakeup row.
      - faults check (CI): caught by wakeup at ss_cold, 141.43 dB against at most 0.5 dB. The unplanted circuit reads at most 0.0012 dB (ff_cold).
+
+Review of the Q path and the macros
+-----------------------------------
+
+The plan for the simulation time, the matched Q path (madix_iq) and the two drawn macros was read against the landed netlists and configurations of commit 32faa66. The rows below belong to madix_iq and the macros. Figures marked CI come from the whole ``.ci/run`` in a fresh clone of commit bae84f9 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run and result
+   * - G1
+     - serious
+     - The I/Q configuration as first planned cost about 2,100 to 3,100 CPU seconds at 32faa66's rates, over its budget of a quarter of 32faa66's, and its four corner runs of the image rejection read a null, because without mismatch the two paths are one netlist.
+     - The image rejection is judged on the 16 samples only, from one deck of 100 ns settling and a 50 ns window with tones at 20, 60, 140, 200 and 260 MHz above the LO. The LO-to-IF isolation comes from the same runs, the fault is aimed at that deck, and the corner runs of iq_function print the imbalance and the phase error without a limit.
+     - CPU_G1
+   * - G2
+     - serious
+     - A macro configuration that lists the macro alone simulates Magic's flat extraction, 614 transistors against 56 after the finger merge, at 6 to 10 times a merged run.
+     - Each macro configuration names its own extraction with the fingers merged, which must match the schematic and keep at least half of Magic's capacitance.
+     - Not covered yet: the macros are not drawn, and the item stands in signoff/pending.
+   * - G3
+     - serious
+     - With the tones above the LO and the Q LO lagging, the wanted Q output leads I by 90 degrees. A measurement that expects Q to lag reads a correct circuit as the image, the planted swap then passes, and swapping IFQ in the netlist ships the inverted spectrum.
+     - The sideband is stated once (θ = phase(Q) - phase(I) - 90 degrees, the wanted tone at -f_IF in I + jQ) in ``madix/sideband.py``, the README and the datasheet.
+     - tests/test_sideband.py builds a pair with known g and θ, a near-ideal pair and its negation, and a lagging Q, and reads each sign. The fault q_outputs_swapped is caught by iq_image_rejection at every sample (CI: -75.8 to -47.1 dB), and the unplanted circuit reads 46.96 to 70.30 dB.
+   * - G4
+     - minor
+     - Mirroring the Q path about the axis of the RF pins puts RF_P on the I side and RF_N on the Q side, so a mirror copy of the I path's RF route ties RF_N to the Q core's rf_p, which LVS refuses. Editing the schematic to match inverts the Q output.
+     - The Q path takes both its RF and its LO with swapped polarity in ``cells/madix_iq.spice``, which keeps its output sign and makes the mirror image equal to the netlist.
+     - iq_image_rejection on the netlist with the swap (CI: 46.96 dB worst of 16 samples, so the Q output has its right sign). The LVS of the drawn madix_iq macro is not run yet, because the macro is not drawn.
+   * - G5
+     - minor
+     - Each test_mux carries EN's pull-down of about 140 kohm, so two paths draw about 28.7 uA at 1.98 V with low resistors, over the pin's 20 uA budget. TEST and TSEL double the same way.
+     - The pull-downs of EN, TEST, TSEL and QSEL are drawn once, in the cell pulldowns, and each path has a test_mux_iq without them.
+     - iq_en_pulldown at every corner (CI): 11.19, 9.40, 8.87 and 14.34 uA at tt, ss_cold, ss_hot and ff_cold, at most 20 uA.
+   * - G6
+     - minor
+     - No analog row sees QSEL, since without mismatch both paths give the same test readings, so a controller that ignores QSEL passes iq_test_prediction.
+     - The controller's testbench and reset test cover every QSEL level, and check exactly one path's selects on in test mode and none otherwise.
+     - logic_bench and logic_reset (CI): no failed check in 131,072 and no unknown output. tests/test_logic.py plants five Q-path slips into copies of the RTL, and the testbench catches each.

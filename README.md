@@ -67,7 +67,46 @@ Every figure below comes from the whole `.ci/run` in a fresh clone of commit 39a
 | follower_gain at 264 MHz (core configuration) | at least -2.3 dB | -1.76 dB | ss_hot | extracted block | follower |
 | replica_current through the pad gate (core configuration) | 150 to 350 uA | 183.3 to 314.0 uA | ss_cold, ff_cold | extracted block | replica |
 
-Anything not met stands, with its reason, in `signoff/pending`, which CI prints. It holds no row now.
+Anything not met stands, with its reason, in `signoff/pending`, which CI prints. It holds no row now, and one comment line lists the macros, which are not drawn yet.
+
+## madix_iq
+
+madix_iq is the I/Q down-converter built from two matched madix paths on one pair of RF pins, driven by the quadrature LO of the sub-band generator. Two madix paths on one pair of pins would present 50 ohm differential, so each path of madix_iq runs at twice madix's impedance: mixer_core_iq has six tail units (500 ohm), switches of 24 um in six 4 um fingers, five load units (560 ohm), 4 pF of RF coupling, half the LO coupling and twice the gate-bias resistance. gm R_L and the current density are unchanged, so each path keeps madix's gain and the one vgb serves both cores. Each path has its own LO buffer, LO pair, IF buffer with the drain filter halved (if_buffer_iq) and test mux without pull-downs (test_mux_iq). The bias, the test controller and the pull-downs of EN, TEST, TSEL and QSEL (pulldowns) are shared. Every block is drawn and simulated from its merged extraction, with estimated wire loads on the routes between blocks.
+
+```
+              ┌─► mixer_core_iq (I) ◄─ lo_pair ◄─ lo_buffer ◄─ LOI_P,LOI_N
+ RF_P,RF_N ───┤        └─► if_buffer_iq ─► IFI_P,IFI_N
+              └─► mixer_core_iq (Q, RF and LO both swapped) ◄─ lo_pair ◄─ lo_buffer ◄─ LOQ_N,LOQ_P
+                       └─► if_buffer_iq ─► IFQ_P,IFQ_N
+ bias ─► vgb, nbias to both paths      EN,TEST,TSEL,QSEL ─► pulldowns, test_ctrl ─► test_mux_iq (I, Q) ─► TPAD
+```
+
+| pin | direction | description |
+|---|---|---|
+| RF_P, RF_N | input | shared RF input, 100 ohm differential for the pair |
+| LOI_P, LOI_N, LOQ_P, LOQ_N | input | I and Q LO, each 0 dBm available from 50 ohm a side; the Q LO lags the I LO by 90 degrees |
+| IFI_P, IFI_N, IFQ_P, IFQ_N | output | I and Q baseband, each into 2 pF and 10 kohm differential |
+| EN, TEST, TSEL, TPAD | as in madix | EN's pull-down is drawn once, so the pin draws at most 14.3 uA |
+| QSEL | input | test path, low I and high Q, pulled down inside |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The Q path takes both its RF and its LO with swapped polarity, which keeps its output sign and lets the macro mirror the Q path about the axis of the RF pins. For an RF tone at f_LO + f_IF with the Q LO lagging, the IF phase is the RF phase less the LO phase, so the wanted Q output leads I by 90 degrees and the wanted tone sits at -f_IF in I + jQ. A receiver's baseband that forms I - jQ, or takes Q as lagging, receives the image. The phase error is θ = phase(Q) - phase(I) - 90 degrees, and with g the Q-to-I gain ratio the image rejection is IRR = (1 + 2g cos θ + g²)/(1 - 2g cos θ + g²).
+
+Every figure below comes from the whole `.ci/run` in a fresh clone of commit bae84f9 on 8 cores, which ended SIGNOFF PASS on signoff/madix_iq.toml (8 of 8 rows, 1 of 1 fault) as on the other two configurations. Rows are the project's own, not the specification's.
+
+| row | limit | figure | where | bench |
+|---|---|---|---|---|
+| iq_function (each path, channels 1 to 3, 20 to 264 MHz) | at least 0 dB | 5.40 dB | ss_hot | iq_function |
+| iq_return_loss (shared port, 3.1 to 4.9 GHz, both LOs running) | at least 10 dB | 10.70 dB | ff_cold | iq_match |
+| iq_image_rejection (tones 20, 60, 140, 200 and 260 MHz above the LO) | at least 30 dB | 46.96 dB | tt, 16 samples | iq_isolation |
+| iq_lo_if_isolation (worse path) | at least 40 dB | 72.05 dB | tt, 16 samples | iq_isolation |
+| iq_supply_current | at most 24 mA | 23.05 mA | tt | iq_current |
+| iq_powerdown_current | at most 2 uA | 0.129 uA | tt | iq_powerdown |
+| iq_en_pulldown | at most 20 uA | 14.34 uA | ff_cold | iq_enable |
+| iq_test_prediction (each path through QSEL, own constants, no trim) | at most 1.5 dB | 0.37 dB | ss_hot | iq_testmode |
+| core_iq_return_loss (core configuration, drawn mixer_core_iq into 200 ohm) | at least 10 dB | 10.90 dB | ff_cold | core_match_iq |
+
+At the corners the two paths are one netlist, so their channel-2 gain imbalance (-0.002 to -0.007 dB) and phase error (0.02 to 0.06 degrees) are printed by iq_function without a limit, and the image rejection is judged on the 16 samples only. The planted fault q_outputs_swapped swaps the Q path's IF outputs and is caught by iq_image_rejection at every sample (-75.8 to -47.1 dB). The shared port's return loss is the thinnest row, 0.70 dB over its limit at ff_cold, so the RF route of a drawn macro must add no more capacitance to each pin than the 45 fF estimated here. The Verilog-A model stays a single path, and a system simulation takes madix_iq as two instances of it on one RF port with twice the input resistance each.
 
 ## Use
 
@@ -91,7 +130,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make lo_power` | channel-2 gain with the LO from -3 to +3 dBm at tt and ss_hot, summary in build/lo_power |
 | `make mismatch` | isolation, ripple and test mode with 64 mismatch samples at tt, summary in build/mismatch |
 
-The last four run outside CI, and their results are recorded in the datasheet. `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`. `python3 doc/plots.py build/signoff/madix` draws the datasheet curves from a finished run, and `python3 layout/picture.py` draws the layout pictures from the GDS.
+The last four run outside CI, and their results are recorded in the datasheet. `python3 -m madix.fit_testmode` refits the test-mode formula and rewrites `madix/testmode_constants.py`. `python3 -m madix.fit_testmode --design madix_iq` fits madix_iq's own constants into `madix/testmode_iq_constants.py`. `python3 doc/plots.py build/signoff/madix` draws the datasheet curves from a finished run, and `python3 layout/picture.py` draws the layout pictures from the GDS.
 
 ## Tools
 
