@@ -393,3 +393,38 @@ Analysis time after a reset
 ---------------------------
 ngspice clears its analysis-time count at ``reset``, so a deck that runs several analyses with ``reset`` between them and prints ``rusage time`` once at the end logs only the last one. The madix_iq decks print it after every analysis. madix's channels and test-mode decks print it once, as they did at 32faa66, so the sums of both commits leave out the same runs (the first two channels, and the test-mode operating points), and the comparison between them holds.
 
+Simulation time of madix_iq
+---------------------------
+A whole ``.ci/run`` of commit bae84f9 and a whole ``make check`` of commit 32faa66, each in a fresh clone with ``JOBS=4``, ran side by side on one 8-core host. All configurations ended SIGNOFF PASS in both. The 32faa66 run summed 10,143 s of analysis time in 53 minutes and ran its last 15 minutes alone. The bae84f9 run summed 6,686 s in 37 minutes, which is 0.66 of it: 4,767 s for madix, 122 s for the core configuration and 1,796 s for madix_iq, the last 0.18 of the 32faa66 run against its budget of a quarter. madix and the core configuration together took 0.48, against 0.42 at 39a9995, because the controller with QSEL has 52 transistors where it had 38, and the host ran slower than in the earlier pair (53 minutes for the 32faa66 run against 38), so the two ratios are not from one host state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - madix_iq bench
+     - runs
+     - analysis time (s)
+   * - iq_isolation
+     - 16 samples at tt
+     - 557
+   * - q_outputs_swapped
+     - 16 samples at tt (fault)
+     - 499
+   * - iq_function
+     - 4 corners, 3 channels each at 20 ps
+     - 338
+   * - iq_match
+     - 4 corners at 3 ps
+     - 192
+   * - iq_testmode
+     - 4 corners at 15 ps
+     - 173
+   * - iq_current
+     - tt
+     - 22
+   * - iq_powerdown
+     - tt
+     - 13
+   * - iq_enable
+     - 4 corners
+     - 2
+

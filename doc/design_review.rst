@@ -297,7 +297,7 @@ The plan for the simulation time, the matched Q path (madix_iq) and the two draw
      - serious
      - The I/Q configuration as first planned cost about 2,100 to 3,100 CPU seconds at 32faa66's rates, over its budget of a quarter of 32faa66's, and its four corner runs of the image rejection read a null, because without mismatch the two paths are one netlist.
      - The image rejection is judged on the 16 samples only, from one deck of 100 ns settling and a 50 ns window with tones at 20, 60, 140, 200 and 260 MHz above the LO. The LO-to-IF isolation comes from the same runs, the fault is aimed at that deck, and the corner runs of iq_function print the imbalance and the phase error without a limit.
-     - CPU_G1
+     - The design notes, section Simulation time of madix_iq: the whole madix_iq configuration, fault included, summed 1,796 s of analysis time in a whole ``.ci/run`` of bae84f9 beside a whole run of 32faa66 that summed 10,143 s, which is 0.18 of it. iq_image_rejection on 16 samples (CI: 46.96 dB worst).
    * - G2
      - serious
      - A macro configuration that lists the macro alone simulates Magic's flat extraction, 614 transistors against 56 after the finger merge, at 6 to 10 times a merged run.

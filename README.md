@@ -136,4 +136,4 @@ The last four run outside CI, and their results are recorded in the datasheet. `
 
 The project needs the sign-off command `signoff`, ngspice 45, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
-The whole `.ci/run` in a fresh clone of commit 39a9995, with an empty HOME and `JOBS=4`, passed in 1,032 s (17 minutes) on an 8-core host while a whole `make check` of commit 32faa66 with `JOBS=4` ran beside it. Its ngspice runs summed 3,029 s of analysis time (every "Total analysis time" in build/signoff/), against 7,284 s for the 32faa66 run, which is 0.42 of it. The 32faa66 run took 2,275 s (38 minutes) and ran its last 20 minutes alone on the host, so the ratio errs on the high side. On 2 cores of the same host (`taskset -c 0,1`, so that `nproc` gives 2), the whole `.ci/run` in a fresh clone of commit 6ba1a94, which adds documents to the code of 39a9995, passed in 2,062 s (34 minutes) with 3,469 s of analysis time, while other work ran on the remaining cores. The design notes, sections Simulation time and Simulation time, second pass, give each bench's time and readings. Every ngspice run keeps to one thread, so each bench takes one core. The benches print their own CPU time as `cpu_s`, and the model bench (4 corners and 16 samples), ripple (4 corners and 16 samples) and the test-mode bench (23 runs) take the most.
+The whole `.ci/run` in a fresh clone of commit 39a9995, with an empty HOME and `JOBS=4`, passed in 1,032 s (17 minutes) on an 8-core host while a whole `make check` of commit 32faa66 with `JOBS=4` ran beside it. Its ngspice runs summed 3,029 s of analysis time (every "Total analysis time" in build/signoff/), against 7,284 s for the 32faa66 run, which is 0.42 of it. The 32faa66 run took 2,275 s (38 minutes) and ran its last 20 minutes alone on the host, so the ratio errs on the high side. On 2 cores of the same host (`taskset -c 0,1`, so that `nproc` gives 2), the whole `.ci/run` in a fresh clone of commit 6ba1a94, which adds documents to the code of 39a9995, passed in 2,062 s (34 minutes) with 3,469 s of analysis time, while other work ran on the remaining cores. With madix_iq added, the whole `.ci/run` in a fresh clone of commit bae84f9 passed in 2,248 s (37 minutes) with `JOBS=4` beside a whole `make check` of 32faa66 on the same host. It summed 6,686 s of analysis time against 10,143 s, which is 0.66, with madix_iq's own configuration at 1,796 s (0.18). The same commit alone on the 8 cores passed in 1,203 s (20 minutes). The design notes, sections Simulation time, Simulation time, second pass and Simulation time of madix_iq, give each bench's time and readings. Every ngspice run keeps to one thread, so each bench takes one core. The benches print their own CPU time as `cpu_s`, and the model bench (4 corners and 16 samples), ripple (4 corners and 16 samples) and the test-mode bench (23 runs) take the most.
