@@ -428,3 +428,11 @@ A whole ``.ci/run`` of commit bae84f9 and a whole ``make check`` of commit 32faa
      - 4 corners
      - 2
 
+
+Controller size with QSEL
+-------------------------
+With QSEL the flow first mapped the controller onto inv_1, nand2_1, nor2_1 and buf_1 and gave 22 cells and 80 transistors, because repair placed a buf_1 after every nor2_1 that drove a select, and madix's gain bench took about 47 % longer at tt than with the 38-transistor controller (the same gain, 6.1414 dB, in both). Without nor2_1 the decode is nand2_1 and inv_1 alone, 18 cells and 52 transistors, with the same slack of 0.371 ns slow and 0.135 ns fast (``make logic`` at 78344c3).
+
+Extraction and faults after the I/Q cells
+-----------------------------------------
+``make extract`` stopped at pulldowns, because ``layout/merge_fingers.py`` refused a subcircuit with no transistor. It now copies a cell of passives alone whole and still refuses one made only of shorted dummies. Two fault patches had to follow the new cells. tail_unit_wrong_side lost its context when layout/core.py drew mixer_core and mixer_core_iq from one scaled function, and was regenerated so that it slips both cores. sink_reference_size changes the sink fingers that if_buffer.py shares with if_buffer_iq, so the patched copy's extraction of if_buffer_iq no longer matched its schematic and ``make extract`` failed LVS. The patch now changes cells/if_buffer_iq.spice too, and its if_buffer extraction is the same as before.
